@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac tone thd noise supply step stability
 
-.PHONY: typical test pytest signoff crossings lock pending clean
+.PHONY: typical test pytest layout signoff crossings lock pending clean
 
 # run the filter at the typical corner and print its main figures
 typical:
@@ -12,8 +12,19 @@ typical:
 	  signoff sim signoff/calmbandpass.toml $$bench --corner tt --samples 0 | grep -E "^$$bench tt:" || exit 1; \
 	done
 
-# measurement tests, then every sign-off configuration
-test: pytest signoff
+# measurement tests, the layouts, then every sign-off configuration
+test: pytest layout signoff
+
+# draw each cell from its Magic script into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "== magic layout/$*.tcl"
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
+	@test -s $@ || (cat build/layout/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
