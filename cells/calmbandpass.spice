@@ -15,6 +15,9 @@ Xbias bp cp vdd vss bias
 Xref vq vqx bp cp vdd vss vref
 
 * resonator
+* X1 keeps its Z copies, tied to vdd. Their 2 I_X through d loads the follower loop, and
+* without them its phase margin at N = 15 fell from 53 to 44.5 degrees (stability testbench,
+* tt), under the 45 degrees of the stability row.
 X1 inner in vdd vdd bp cp vdd vss cccii
 X2 vq in inner out bp cp vdd vss cccii
 XQ in vqx in q0 q1 bp cp vdd vss cccii_q

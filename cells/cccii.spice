@@ -53,18 +53,10 @@ XMT2 tm2 t vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd
 XMTC2 z2 cp tm2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * bottom replicas of M4
-* No cascode fits under `inner` at N = 1, fast and hot. The replica drains sit near x,
-* as M4's drain does.
+* A replica matches M4 only with its drain near x, and a cascode that holds it there
+* needs its Z node 4 UT above x. At ff_hot that leaves inner 0.12 V short and out
+* 0.11 V short of the 0.45 V that the comparator may hold it at, so the replicas have
+* no cascode.
 XMR1 z1 x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
 XMR2 z2 x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
-
-* pocket wells to deep n-well, estimates until drawn
-CWD d vdd 130f
-CWM m vdd 40f
-CWX2 x vdd 40f
-
-* wire estimates until drawn
-CWF f vss 5f
-CWT t vss 5f
-CWX x vss 5f
 .ends

@@ -64,16 +64,8 @@ XMTC0 t cp tm vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12
 XMT1 tm1 t vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XMTC1 z cp tm1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
-* bottom replicas of M4
+* bottom replica of M4
+* No cascode: one that holds the drain near x (vqx) needs `in` 4 UT above vqx, and at
+* ff_hot `in` sits 2 mV below vqx, 0.12 V short.
 XMR1 z x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
-
-* pocket wells to deep n-well, estimates until drawn
-CWD d vdd 130f
-CWM m vdd 40f
-CWX2 x vdd 40f
-
-* wire estimates until drawn
-CWF f vss 5f
-CWT t vss 5f
-CWX x vss 5f
 .ends
