@@ -30,7 +30,8 @@ def _lines(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty")
     return lines
@@ -46,13 +47,13 @@ def _number(text):
 def read_table(path):
     """Read a file written with wr_singlescale and wr_vecnames set."""
     lines = _lines(path)
-    names = lines[0].split()
+    names = lines[0][1].split()
     if any(_number(name) is not None for name in names):
         raise MeasureError(f"{path}: first line holds no vector names (set wr_vecnames)")
 
     # parse rows
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in lines[1:]:
         fields = line.split()
         values = [_number(field) for field in fields]
         if len(fields) != len(names) or None in values:
@@ -66,8 +67,15 @@ def read_table(path):
 
     # check the scale
     scale_name, scale = names[0], data[:, 0]
-    if len(scale) > 1 and np.any(np.diff(scale) < 0):
+    steps = np.diff(scale)
+    if np.any(steps < 0):
         raise MeasureError(f"{path}: {scale_name} is not in ascending order")
+
+    # a repeated point divides by zero in every derivative and spectrum further on
+    if np.any(steps == 0):
+        row = int(np.argmax(steps == 0)) + 1
+        number = lines[1 + row][0]
+        raise MeasureError(f"{path}: line {number} repeats {scale_name} {scale[row]:g}")
 
     # pair real and imaginary columns
     vectors = {}
@@ -88,7 +96,7 @@ def read_table(path):
 def read_settings(path):
     """Read lines of the form 'name = number'."""
     settings = {}
-    for number, line in enumerate(_lines(path), start=1):
+    for number, line in _lines(path):
         name, equals, text = line.partition("=")
         value = _number(text.strip()) if equals else None
         if value is None or not name.strip():

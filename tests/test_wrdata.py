@@ -56,6 +56,8 @@ def test_unknown_vector_is_refused(tmp_path):
     (AC_TEXT + " 1.02e+02  6.2e-05  abc\n", "line 4"),
     (AC_TEXT + " 1.02e+02  nan  1.0e-02\n", "NaN"),
     (AC_TEXT + " 1.00e+01  6.2e-05  1.0e-02\n", "ascending"),
+    (AC_TEXT + " 1.0115794543e+02  6.2e-05  1.0e-02\n", "line 4 repeats frequency 101.158"),
+    (TRAN_TEXT + "\n 1.0000000000e-08  0.0  0.0  0.0\n", "line 5 repeats time 1e-08"),
     (" time  v(a)  time  v(b)\n 0 1 0 2\n 1 1 1 2\n", "wr_singlescale"),
 ])
 def test_garbled_file_fails(tmp_path, text, message):
