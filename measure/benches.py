@@ -155,6 +155,18 @@ def code_change(folder):
     ]
 
 
+def comparator(folder):
+    frequency, path, settings = _tuned_frequency(folder)
+    start = setting(settings, "start", path)
+    stop = start + setting(settings, "periods", path) / frequency
+    figures = []
+    for case in ("signal", "quiet"):
+        table = read_table(folder / f"comparator_{case}.dat")
+        levels = 0.5 * table["v(supply)"]
+        figures.append((f"edges_{case}", transient.rising_edges(table.scale, table["v(decision)"], levels, start, stop)))
+    return figures
+
+
 def _probe_vectors(table):
     voltages = [name for name in table.names() if name.startswith("v(")]
     currents = [name for name in table.names() if name.startswith("i(") or name.endswith("#branch")]
@@ -199,6 +211,7 @@ BENCHES = {
     "overload": overload,
     "code_change": code_change,
     "stability": stability,
+    "comparator": comparator,
 }
 
 

@@ -34,6 +34,14 @@ def largest_magnitude(time, values, start, stop):
     return float(np.max(np.abs(v)))
 
 
+def rising_edges(time, values, levels, start, stop):
+    """Count the rising crossings of values through levels from start to stop."""
+    _, v = _window(time, values, start, stop)
+    _, level = _window(time, levels, start, stop)
+    high = v > level
+    return int(np.count_nonzero(high[1:] & ~high[:-1]))
+
+
 def decay_ratio(time, output, source, step, frequency, least_response=0.25):
     """Envelope over periods 11 to 15 after a step over periods 1 to 5.
 

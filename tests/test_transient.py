@@ -5,7 +5,7 @@ import pytest
 
 from measure import MeasureError
 from measure.transient import (average, decay_ratio, gain, largest_magnitude, recovery_time,
-                               settling_time)
+                               rising_edges, settling_time)
 
 FREQUENCY = 9000.0
 PERIOD = 1 / FREQUENCY
@@ -168,3 +168,16 @@ def test_gain_without_input_fails():
     output = np.sin(2 * np.pi * FREQUENCY * time)
     with pytest.raises(MeasureError, match="no input"):
         gain(time, output, np.zeros(len(time)), FREQUENCY, 1e-3, 10)
+
+
+def test_rising_edges_count_one_for_each_period():
+    time = grid(12 * PERIOD)
+    decision = np.where(np.sin(2 * np.pi * FREQUENCY * time) > 0.5, 1.8, 0.0)
+    supply = np.full_like(time, 1.8)
+    assert rising_edges(time, decision, supply / 2, 1 * PERIOD, 11 * PERIOD) == 10
+
+
+def test_rising_edges_of_a_steady_level_are_none():
+    time = grid(12 * PERIOD)
+    supply = np.full_like(time, 1.8)
+    assert rising_edges(time, np.full_like(time, 0.2), supply / 2, PERIOD, 11 * PERIOD) == 0

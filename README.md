@@ -62,9 +62,11 @@ The cells carry their estimated wiring and pocket-well capacitance as capacitors
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 | iref | input | 10 nA sourced into the pin, held below vdd - 0.4 V |
 | in | input | sensor current, returned through the sensor's 1 pF and 10 GOhm to a mid-rail level; `in` itself sits at vq (0.3 to 0.6 V) |
-| out | output | Z output current into a diode-connected load, 0.45 V to vdd - 0.25 V |
+| out | output | Z output current, class AB with no standing current, into a diode-connected load held at 0.45 V to vdd - 0.25 V that carries a standing current of at least 40 nA |
 | n3..n0 | input | static CMOS code N, 1 to 15; N = 0 turns the filter off |
 | q1, q0 | input | static CMOS Q code, IQ/I0 = 1, 1.25, 1.5 and 1.75 for codes 0 to 3 |
+
+The load on `out` must carry its own standing current, larger than the largest current that `out` sinks. Without it the diode turns off on every negative half-cycle and the filter's output is rectified. The peak output current is about 31 nA for 1 I0 at f0 with Q code 3 (gain 3.27 at N = 15, tt, AC run), so 40 nA is the least standing current to use. Set the comparator's threshold on top of the standing current, as the comparator testbench does with a mirror of the input diode into a source of the standing current plus the threshold.
 
 ## Testbenches
 
@@ -85,6 +87,7 @@ Each testbench is a plain ngspice deck in `benches/`. The filter is driven as it
 | dac_codes | DC at all 16 codes | i0_na_N, err_max_pct, leak_off_pa |
 | overload | transient, 10 I0 for 2 ms | recovery_ms, gain_after |
 | code_change | transient through two code changes | settling times and gains |
+| comparator | transient, 0.5 I0 at f0 and no input, into a mirror-and-inverter decision stage with a 4 nA threshold | edges_signal, edges_quiet |
 
 ## Running
 
