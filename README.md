@@ -37,6 +37,8 @@ The figures come from `signoff run signoff/calmbandpass.toml` (the specification
 | inner - vq after start-up | 0.28 mV | 0.23 to 0.49 mV | 50 mV at most |
 | smallest phase margin of the local loops | 53.0 deg | 51.2 to 54.6 deg | 45 deg at least |
 
+A 10 mV sine on the supply, with no input, gives an output tone 26.1 dB below the output for 0.5 I0 at f0, and 71.9 dB below it at 1 kHz (tt, N = 15, Q code 2). At the two corners the figures are 26.0 to 26.1 dB and 71.4 to 72.3 dB. They come from the ripple testbench (`signoff sim signoff/blocks.toml ripple --corner C --samples 0`, schematic, 2026-12-24), and the specification sets no limit on them. Most of the tone at f0 enters through the bias line bp, as `doc/notes/supply-ripple.md` shows.
+
 Rows that are not met yet, and the parts of the specification that are not built yet (the Verilog-A model, the layouts of cccii, cccii_q, cap_c1 and cap_c2, and their planted faults), are listed with their figures and reasons in `signoff/pending`. The attempts made at each missed row are recorded in `doc/attempts/`. The review of the plan and how each of its findings is covered are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/notes/`. The corner crossings that sign-off leaves out were run once by hand (`make crossings`), and `doc/crossings.md` holds their figures.
 
 ## Cells
@@ -87,6 +89,7 @@ Each testbench is a plain ngspice deck in `benches/`. The filter is driven as it
 | dac_codes | DC at all 16 codes | i0_na_N, err_max_pct, leak_off_pa |
 | overload | transient, 10 I0 for 2 ms | recovery_ms, gain_after |
 | code_change | transient through two code changes | settling times and gains |
+| ripple | AC, 10 mV on the supply at f0 and 1 kHz | reject_f0_db, reject_1k_db |
 | comparator | transient, 0.5 I0 at f0 and no input, into a mirror-and-inverter decision stage with a 4 nA threshold | edges_signal, edges_quiet |
 
 ## Running
