@@ -1,0 +1,525 @@
+# cccii_q conveyor
+
+set g 1.38
+
+proc on_grid {v} {expr {round($v * 200) / 200.0}}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# wires of a given width along x or along y
+proc hwire {layer x1 x2 y w} {rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]}
+proc vwire {layer x y1 y2 w} {rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
+
+# contacts with their metal landings
+proc mcon {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Place a transistor with the lower-left corner of its guard ring's centre line at (x, y).
+# Gate contacts go on top (top 1) or at the bottom (top 0). Sources carry no metal1.
+proc mos {name type w l nf x y top args} {
+    global dev
+    set p [expr {$l + 0.29}]
+    set rx [expr {$nf * $p / 2 + 0.57}]
+    set gap [expr {$type eq "pfet" ? 0.835 : 0.785}]
+    set pad [expr {$type eq "pfet" ? 0.32 : 0.275}]
+    set ry [expr {($w + $gap + 0.475) / 2}]
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf m 1 guard 1 \
+        topc $top botc [expr {!$top}] viasrc 0 {*}$args
+    set cx [expr {$x + $rx}]
+    set cy [expr {$y + $ry}]
+    if {$top} {
+        set dtop [expr {$cy + $ry - $gap}]
+        set dbot [expr {$cy - $ry + 0.475}]
+        set gy [expr {$dtop + $pad}]
+    } else {
+        set dtop [expr {$cy + $ry - 0.475}]
+        set dbot [expr {$cy - $ry + $gap}]
+        set gy [expr {$dbot - $pad}]
+    }
+    set dev($name) [dict create type $type l $l nf $nf p $p cx $cx cy $cy rx $rx ry $ry \
+        dtop $dtop dbot $dbot gy $gy top $top]
+}
+proc d {name key} {global dev; dict get $dev($name) $key}
+
+# x of diffusion stripe k (drains even, sources odd) and of gate finger j
+proc sx {name k} {expr {[d $name cx] + ($k - [d $name nf] / 2.0) * [d $name p]}}
+proc gx {name j} {expr {[d $name cx] + ($j + 0.5 - [d $name nf] / 2.0) * [d $name p]}}
+
+# ring centre lines
+proc left {name} {expr {[d $name cx] - [d $name rx]}}
+proc right {name} {expr {[d $name cx] + [d $name rx]}}
+proc bottom {name} {expr {[d $name cy] - [d $name ry]}}
+proc top {name} {expr {[d $name cy] + [d $name ry]}}
+
+# tie source stripes to the ring on the side away from the gate contacts
+proc sources_to_ring {name {stripes {}}} {
+    if {$stripes eq ""} {
+        for {set k 1} {$k <= [d $name nf]} {incr k 2} {lappend stripes $k}
+    }
+    foreach k $stripes {
+        set x [sx $name $k]
+        if {[d $name top]} {
+            rect li [expr {$x - 0.085}] [bottom $name] [expr {$x + 0.085}] [d $name dbot]
+        } else {
+            rect li [expr {$x - 0.085}] [d $name dtop] [expr {$x + 0.085}] [top $name]
+        }
+    }
+}
+
+# tie the gate contacts of a dummy to its ring
+proc gates_to_ring {name} {
+    for {set j 0} {$j < [d $name nf]} {incr j} {
+        set x [gx $name $j]
+        if {[d $name top]} {
+            rect li [expr {$x - 0.085}] [d $name gy] [expr {$x + 0.085}] [top $name]
+        } else {
+            rect li [expr {$x - 0.085}] [bottom $name] [expr {$x + 0.085}] [d $name gy]
+        }
+    }
+}
+
+# metal1 bar over the gate contacts, from finger j1 to x2 (default: the last finger)
+proc gate_bar {name {x2 {}}} {
+    set half [expr {[d $name l] / 2 - 0.02}]
+    set x1 [expr {[gx $name 0] - $half}]
+    if {$x2 eq ""} {set x2 [expr {[gx $name [expr {[d $name nf] - 1}]] + $half}]}
+    hwire m1 $x1 $x2 [d $name gy] 0.23
+}
+
+# metal1 bar joining drain stripes beyond the diffusion, on the side away from the gate
+proc drain_bar {name x1 x2} {
+    if {[d $name top]} {
+        hwire m1 [expr {$x1 - 0.115}] [expr {$x2 + 0.115}] [expr {[d $name dbot] - 0.05}] 0.3
+    } else {
+        hwire m1 [expr {$x1 - 0.115}] [expr {$x2 + 0.115}] [expr {[d $name dtop] + 0.05}] 0.3
+    }
+}
+proc drain_y {name} {
+    expr {[d $name top] ? [d $name dbot] - 0.05 : [d $name dtop] + 0.05}
+}
+
+
+# drain stripe end on the side away from the gate, and the gate contact row
+proc drain_end {name} {expr {[d $name top] ? [d $name dbot] : [d $name dtop]}}
+
+# metal1 from drain stripe k out past the ring to y
+proc drain_out {name k y} {vwire m1 [sx $name $k] [drain_end $name] $y 0.23}
+
+# a port label on a small box of metal
+proc pin {name layer x y n} {
+    box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
+        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $name center $layer
+    port make $n
+}
+
+drc off
+snap internal
+load cccii_q
+
+# translinear loop row, dummies at both ends
+set x $g
+foreach {name kind} {DL ndum M1A n12 MD2 n12 M4 n12 MR1 n12 M1B n12 DR ndum} {
+    if {$kind eq "ndum"} {
+        mos $name nfet 4 1.5 1 $x $g 0 viadrn 0 viagate 0
+        sources_to_ring $name {0 1}
+        gates_to_ring $name
+    } else {
+        mos $name nfet 4 1.5 3 $x $g 0
+        sources_to_ring $name
+    }
+    set x [right $name]
+}
+
+# XCB beside the row; its ring stays clear of the dummy's because the two differ in height
+mos XCB nfet 10 10 1 [expr {$x + 0.6}] $g 1 viadrn 0
+sources_to_ring XCB {0 1}
+
+# join XCB's ring to the row's in li, or only the p-well carries d between them
+hwire li [right DR] [left XCB] [bottom XCB] 0.17
+set dnw_d [list 0 0 [expr {[right XCB] + $g}] [expr {[top XCB] + $g}]]
+
+# pocket m below pocket x, right of pocket d
+set xm [expr {[lindex $dnw_d 2] + 6.3}]
+mos MD1 nfet 4 1.5 3 [expr {$xm + $g}] $g 0
+sources_to_ring MD1
+set dnw_m [list $xm 0 [expr {[right MD1] + $g}] [expr {[top MD1] + $g}]]
+set ym [expr {[lindex $dnw_m 3] + 6.3}]
+mos M3 nfet 4 1.5 3 [expr {$xm + $g}] [expr {$ym + $g}] 0
+sources_to_ring M3
+set dnw_x [list $xm $ym [expr {[right M3] + $g}] [expr {[top M3] + $g}]]
+
+# M1S on the substrate between the pockets
+mos M1S nfet 4 1.5 1 [expr {[lindex $dnw_d 2] + 1.0}] $g 1
+sources_to_ring M1S
+
+# deep n-wells with their n-well rings
+foreach area [list $dnw_d $dnw_m $dnw_x] {
+    lassign $area x1 y1 x2 y2
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    sky130::deep_nwell_draw
+}
+
+# source unit array, 5 x 9 sites with a ring of dummies; rows 1 to 3 hold the units
+set array_y [expr {[lindex $dnw_d 3] + 4.5 + 0.3}]
+set plan {
+    {pb pl pb1 pb0 pb1 pl pb}
+    {pb pb pl1 pl0 pl1 pb pb}
+    {pb pl pb1 pb0 pb1 pl pb}
+}
+for {set r 0} {$r < 5} {incr r} {
+    for {set c 0} {$c < 9} {incr c} {
+        set name U${r}_$c
+        set ux [expr {$c * 5.43}]
+        set uy [expr {$array_y + $r * 9.31}]
+        if {$r == 0 || $r == 4 || $c == 0 || $c == 8} {
+            mos $name pfet 8 4 1 $ux $uy 1 viadrn 0 viagate 0
+            sources_to_ring $name {0 1}
+            gates_to_ring $name
+        } else {
+            mos $name pfet 8 4 1 $ux $uy 1
+            sources_to_ring $name
+            set net($name) [lindex $plan [expr {$r - 1}] [expr {$c - 1}]]
+        }
+    }
+}
+set array_x2 [right U0_8]
+set array_y2 [top U4_8]
+
+# drains onto metal2 tracks, low in rows 1 and 3 and high in row 2 to leave room for the switches
+set collector {pb 44.2 pl 45.0 pb1 45.8 pb0 46.6 pl1 47.4 pl0 48.2}
+for {set r 1} {$r <= 3} {incr r} {
+    set nets [lsort -unique [lindex $plan [expr {$r - 1}]]]
+    set nets [lsort -command {apply {{a b} {expr {[lsearch {pb pl pb1 pb0 pl1 pl0} $a] - [lsearch {pb pl pb1 pb0 pl1 pl0} $b]}}}} $nets]
+    set k 0
+    foreach n $nets {
+        if {$r == 2} {
+            set ty [expr {[d U${r}_1 dtop] - 1.0 - 0.8 * $k}]
+        } else {
+            set ty [expr {[d U${r}_1 dbot] + 1.0 + 0.8 * $k}]
+        }
+        set track($r,$n) $ty
+        set first {}
+        for {set c 1} {$c <= 7} {incr c} {
+            if {$net(U${r}_$c) eq $n} {
+                via1 [sx U${r}_$c 0] $ty
+                if {$first eq ""} {set first [sx U${r}_$c 0]}
+            }
+        }
+        set cx [dict get $collector $n]
+        hwire m2 $first $cx $ty 0.3
+        via1 $cx $ty
+        incr k
+    }
+}
+
+# collectors over the right dummy column
+foreach {n cx} $collector {
+    set ys {}
+    foreach key [array names track *,$n] {lappend ys $track($key)}
+    vwire m1 $cx [expr {min([tcl::mathfunc::min {*}$ys], 33.0)}] [tcl::mathfunc::max {*}$ys] 0.23
+}
+
+# gate buses of the unit rows and the bp spine over the left dummy column
+for {set r 1} {$r <= 3} {incr r} {
+    hwire m1 [expr {[d U${r}_0 cx] - 0.15}] [expr {[gx U${r}_7 0] + 1.98}] [d U${r}_1 gy] 0.23
+}
+vwire m1 [d U1_0 cx] [d U1_1 gy] [d U3_1 gy] 0.3
+
+
+# switches, cascodes, top mirror and code inverters
+set x [expr {$array_x2 + 0.5}]
+set k 0
+foreach name {SB0 SL0 SB1 SL1} {
+    mos $name pfet 1 1 1 $x [expr {33.0 + 2.31 * $k}] 1 viasrc 100
+    incr k
+}
+set x [expr {$x + 2.93}]
+mos PBC pfet 28 1 1 $x $array_y 1 viasrc 100
+mos PLC pfet 14 1 1 $x [expr {[top PBC] + 0.5}] 1 viasrc 100
+set x [expr {[left M3] - 3.43}]
+set y [expr {[lindex $dnw_x 3] + 4.5 + 0.3}]
+foreach {name w l} {MT0 6 1.5 MTC0 6 1 MTC1 6 1 MT1 6 1.5} {
+    mos $name pfet $w $l 1 $x $y 1 {*}[expr {$l == 1 ? "viasrc 100" : ""}]
+    if {$l != 1} {sources_to_ring $name}
+    set x [expr {[right $name] + 0.5}]
+}
+set x [expr {[left M3] - 0.88}]
+foreach i {0 1} {
+    mos XIN$i nfet 0.5 0.5 1 $x 55.5 0
+    sources_to_ring XIN$i
+    mos XIP$i pfet 1 0.5 1 $x 59.0 1
+    sources_to_ring XIP$i
+    set x [expr {[right XIN$i] + 0.5}]
+}
+
+# XCF over the lower right of the unit array
+box 30.8um 19.8um 30.8um 19.8um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF w 16 l 16
+
+# loop row: drains joined above the diffusion, gates below; diodes strapped over their last source stripe
+foreach name {M1A M1B MR1 M3} {
+    drain_bar $name [sx $name 0] [sx $name 2]
+}
+foreach name {M1A M1B} {gate_bar $name}
+foreach name {MD2 M4 MD1} {
+    drain_bar $name [sx $name 0] [sx $name 3]
+    gate_bar $name [expr {[sx $name 3] + 0.115}]
+    vwire m1 [sx $name 3] [d $name gy] [drain_y $name] 0.23
+}
+gate_bar M4 [expr {[gx MR1 2] + 0.73}]
+gate_bar M3
+
+# tracks above the loop row
+set yf [expr {[top M1A] + 0.66}]
+set yz [expr {$yf + 0.7}]
+set yx [expr {$yf + 1.4}]
+set ym [expr {$yf + 2.1}]
+set yb [expr {[top XCB] + 0.66}]
+foreach {name yt} [list M1A $yf M1B $yf MR1 $yz M4 $yx MD2 $ym] {
+    vwire m1 [sx $name 0] [drain_y $name] $yt 0.23
+    via1 [sx $name 0] $yt
+}
+set xf [sx PBC 0]
+set xb 58.0
+set xz [expr {[lindex $dnw_x 0] + 0.4}]
+set xx 64.0
+hwire m2 [sx M1A 0] [d M1S cx] $yf 0.3
+hwire m2 [sx MR1 0] $xz $yz 0.3
+hwire m2 [sx M4 0] $xx $yx 0.3
+hwire m2 [sx MD2 0] [right MD1] $ym 0.3
+
+# f: M1S gate, PBC drain and the top plate of XCF
+vwire m1 [d M1S cx] [d M1S gy] $yf 0.23
+via1 [d M1S cx] $yf
+drain_out PBC 0 [expr {$array_y - 0.5}]
+via1 $xf [expr {$array_y - 0.5}]
+via2 $xf [expr {$array_y - 0.5}]
+via2 $xf $yf
+vwire m3 $xf $yf [expr {$array_y + 0.2}] 0.4
+via3 $xf [expr {$array_y + 0.2}]
+hwire m4 45.8 [expr {$xf + 0.2}] [expr {$array_y + 0.2}] 0.4
+vwire m4 46.0 $array_y 21.0 0.4
+
+# d: M1S drain to the pocket's tap ring
+hwire m1 [right XCB] [sx M1S 0] 3.0 0.23
+mcon [right XCB] 3.0
+
+# b: XCB gate, MD1, M3 gate and PLC drain on one vertical
+vwire m1 [d XCB cx] [d XCB gy] $yb 0.23
+via1 [d XCB cx] $yb
+hwire m2 [d XCB cx] $xb $yb 0.3
+hwire m1 $xb [sx MD1 0] [drain_y MD1] 0.3
+hwire m1 $xb [gx M3 0] [d M3 gy] 0.23
+drain_out PLC 0 [expr {[bottom PLC] - 0.25}]
+via1 $xf [expr {[bottom PLC] - 0.25}]
+hwire m2 $xf $xb [expr {[bottom PLC] - 0.25}] 0.3
+foreach y [list [drain_y MD1] $yb [d M3 gy] [expr {[bottom PLC] - 0.25}]] {
+    if {$y != $yb} {via1 $xb $y}
+    via2 $xb $y
+}
+vwire m3 $xb [drain_y MD1] [expr {[bottom PLC] - 0.25}] 0.4
+
+# m and x: loop row drains to the rings of their pockets
+via1 [right MD1] $ym
+vwire m1 [right MD1] $ym 4.0 0.23
+mcon [right MD1] 4.0
+via1 $xx $yx
+vwire m1 $xx $yx [bottom M3] 0.23
+mcon $xx [bottom M3]
+
+# y: gates of M1A and M1B to a lane under pocket d
+foreach name {M1A M1B} {vwire m1 [gx $name 1] [d $name gy] -0.9 0.23}
+hwire m1 -0.5 [gx M1B 1] -0.9 0.3
+
+# unit sources pb and pl to the cascodes
+hwire m2 [dict get $collector pb] [sx PBC 1] $track(1,pb) 0.3
+via1 [sx PBC 1] $track(1,pb)
+hwire m2 [dict get $collector pl] [sx PLC 1] $track(3,pl) 0.3
+vwire m1 [sx PLC 1] $track(3,pl) [d PLC dbot] 0.23
+via1 [sx PLC 1] $track(3,pl)
+
+# switches: drain and source to the collectors, gates to the code lines
+set xq0 55.5
+set xcp 56.3
+set xq1 57.1
+foreach {name dnet snet xq} [list SB0 pb pb0 $xq0 SL0 pl pl0 $xq0 SB1 pb pb1 $xq1 SL1 pl pl1 $xq1] {
+    set yd [expr {[d $name dbot] + 0.2}]
+    set ys [expr {[d $name dtop] - 0.2}]
+    hwire m2 [dict get $collector $dnet] [sx $name 0] $yd 0.3
+    via1 [dict get $collector $dnet] $yd
+    via1 [sx $name 0] $yd
+    hwire m2 [dict get $collector $snet] [sx $name 1] $ys 0.3
+    via1 [dict get $collector $snet] $ys
+    via1 [sx $name 1] $ys
+    via1 [gx $name 0] [d $name gy]
+    hwire m2 [gx $name 0] $xq [d $name gy] 0.3
+    via2 $xq [d $name gy]
+}
+
+# cp: cascode gates
+foreach name {PBC PLC} {
+    via1 [gx $name 0] [d $name gy]
+    hwire m2 [gx $name 0] $xcp [d $name gy] 0.3
+    via2 $xcp [d $name gy]
+}
+hwire m1 [expr {[gx MTC0 0] - 0.48}] [expr {[gx MTC1 0] + 0.48}] [d MTC0 gy] 0.23
+set xmid [expr {([right MTC0] + [left MTC1]) / 2}]
+via1 $xmid [d MTC0 gy]
+hwire m2 $xcp $xmid [d MTC0 gy] 0.3
+via2 $xcp [d MTC0 gy]
+vwire m3 $xcp [d MTC0 gy] [d PLC gy] 0.4
+
+# top mirror: tm and tm1 under the row, t and z below them
+set y1 [expr {[bottom MT0] - 0.3}]
+set y2 [expr {$y1 - 0.5}]
+set y3 [expr {$y2 - 0.5}]
+set xt [expr {[left MT0] - 0.45}]
+drain_out MT0 0 $y1
+drain_out MTC0 1 $y1
+hwire m2 [sx MT0 0] [sx MTC0 1] $y1 0.3
+via1 [sx MT0 0] $y1
+via1 [sx MTC0 1] $y1
+drain_out MTC1 1 $y1
+drain_out MT1 0 $y1
+hwire m2 [sx MTC1 1] [sx MT1 0] $y1 0.3
+via1 [sx MTC1 1] $y1
+via1 [sx MT1 0] $y1
+vwire m1 [sx MTC0 0] [drain_y M3] [d MTC0 dbot] 0.23
+via1 [sx MTC0 0] $y2
+hwire m2 $xt [sx MTC0 0] $y2 0.3
+hwire m1 $xt [gx MT0 0] [d MT0 gy] 0.23
+set yt [expr {[top MT0] + 0.5}]
+vwire m1 $xt $y2 $yt 0.23
+via1 $xt $y2
+via1 $xt $yt
+hwire m2 $xt [gx MT1 0] $yt 0.3
+via1 [gx MT1 0] $yt
+vwire m1 [gx MT1 0] [d MT1 gy] $yt 0.23
+drain_out MTC1 0 $y3
+via1 [sx MTC1 0] $y3
+hwire m2 $xz [sx MTC1 0] $y3 0.3
+via2 $xz $y3
+via2 $xz $yz
+vwire m3 $xz $yz $y3 0.4
+
+# code inverters: outputs straight between the pair, inputs down the left side
+set xq0b [sx XIN0 0]
+set xq1b [sx XIN1 0]
+foreach i {0 1} code [list q0 q1] xq [list $xq0 $xq1] yq [list 58.2 57.5] {
+    set xin [expr {[left XIN$i] - 0.4 + 0.15 * $i}]
+    if {$i == 1} {set xin [expr {([right XIN0] + [left XIN1]) / 2}]}
+    set xout [sx XIN$i 0]
+    vwire m1 $xout [d XIN$i dtop] [d XIP$i dbot] 0.23
+    via1 $xout $yq
+    hwire m2 $xq $xout $yq 0.3
+    via2 $xq $yq
+    hwire m1 $xin [expr {[gx XIN$i 0] + 0.23}] [d XIN$i gy] 0.23
+    hwire m1 $xin [expr {[gx XIP$i 0] + 0.23}] [d XIP$i gy] 0.23
+    vwire m1 $xin [d XIN$i gy] [d XIP$i gy] 0.23
+    set xcode($code) $xin
+}
+vwire m3 $xq0 [d SB0 gy] 58.2 0.4
+vwire m3 $xq1 [d SB1 gy] 57.5 0.4
+
+# wells of the inverter and mirror pairs joined in li
+set yl [expr {[d XIN0 cy]}]
+rect li [right XIN0] [expr {$yl - 0.085}] [left XIN1] [expr {$yl + 0.085}]
+set yl [expr {[d XIP0 cy]}]
+rect li [right XIP0] [expr {$yl - 0.085}] [left XIP1] [expr {$yl + 0.085}]
+set yl [d MT0 cy]
+foreach {a b} {MT0 MTC0 MTC0 MTC1 MTC1 MT1} {
+    rect li [right $a] [expr {$yl - 0.085}] [left $b] [expr {$yl + 0.085}]
+}
+foreach {a b} {U2_8 SB0 SL1 PBC PBC PLC} {
+    set yl [expr {$a eq "PBC" ? [top PBC] - 0.1 : [d $b cy]}]
+    if {$a eq "PBC"} {
+        rect li [expr {[d PBC cx] - 1.0}] [top PBC] [expr {[d PBC cx] - 0.8}] [bottom PLC]
+    } else {
+        rect li [right $a] [expr {$yl - 0.085}] [left $b] [expr {$yl + 0.085}]
+    }
+}
+
+# vdd: rails along the array, the pocket rings and a strap on the right edge
+set xv 69.95
+hwire m1 -0.5 [expr {$xv + 0.15}] $array_y2 0.3
+hwire m1 0 $array_x2 $array_y 0.3
+for {set xr 1.0} {$xr < $array_x2} {set xr [expr {$xr + 2.715}]} {
+    mcon $xr $array_y2
+    mcon $xr $array_y
+}
+set ntap_top [expr {[lindex $dnw_d 3] + 0.03}]
+foreach xr {1.0 40.0} {
+    mcon $xr $ntap_top
+    vwire m1 $xr $ntap_top $array_y 0.23
+}
+set ntap_right [expr {[lindex $dnw_m 2] + 0.03}]
+foreach yr [list 4.0 [expr {$ym + 0.0 + 9.0}]] {
+    mcon $ntap_right $yr
+    hwire m1 $ntap_right $xv $yr 0.23
+}
+mcon [right MT1] [d MT1 cy]
+hwire m1 [right MT1] $xv [d MT1 cy] 0.23
+mcon [right XIP1] [d XIP1 cy]
+hwire m1 [right XIP1] $xv [d XIP1 cy] 0.23
+vwire m1 $xv 4.0 $array_y2 0.3
+
+# vss: rail under everything, up the left edge to XCF and up the right edge to the inverters
+set yv -1.8
+set xs_left -0.6
+set xs_right 70.6
+hwire m2 [expr {$xs_left - 0.3}] [expr {$xs_right + 0.3}] $yv 0.6
+via2 $xs_left $yv
+vwire m3 $xs_left $yv 20.4 0.4
+hwire m3 [expr {$xs_left - 0.2}] 31.0 20.1 0.6
+via2 $xs_right $yv
+mcon [right XIN1] [d XIN1 cy]
+hwire m1 [right XIN1] [expr {[right XIN1] + 0.5}] [d XIN1 cy] 0.23
+via1 [expr {[right XIN1] + 0.5}] [d XIN1 cy]
+hwire m2 [expr {[right XIN1] + 0.5}] $xs_right [d XIN1 cy] 0.3
+via2 $xs_right [d XIN1 cy]
+vwire m3 $xs_right $yv [d XIN1 cy] 0.4
+mcon [d M1S cx] [bottom M1S]
+vwire m1 [d M1S cx] [bottom M1S] $yv 0.23
+via1 [d M1S cx] $yv
+
+# ports in the schematic's order
+pin y metal1 -0.3 -0.9 1
+pin x metal2 62.0 $yx 2
+pin z metal3 $xz 20.0 3
+pin q0 metal1 $xcode(q0) 58.0 4
+pin q1 metal1 $xcode(q1) 58.5 5
+pin bp metal1 [d U1_0 cx] 45.0 6
+pin cp metal3 $xcp 60.0 7
+pin vdd metal1 0.0 $array_y2 8
+pin vss metal2 0.0 $yv 9
+
+select top cell
+gds write cccii_q
+quit -noprompt
