@@ -104,6 +104,13 @@ proc gates_to_ring {name} {
     }
 }
 
+# dummy finger: gate and both stripes on the ring
+proc dummy {name x y} {
+    mos $name nfet 4 1.5 1 $x $y 0 viadrn 0 viagate 0
+    sources_to_ring $name {0 1}
+    gates_to_ring $name
+}
+
 # metal1 bar over the gate contacts, from finger j1 to x2 (default: the last finger)
 proc gate_bar {name {x2 {}}} {
     set half [expr {[d $name l] / 2 - 0.02}]
@@ -143,19 +150,64 @@ drc off
 snap internal
 load cccii_q
 
-# translinear loop row, dummies at both ends
+# translinear loop row
+# Each device is drawn as three single fingers of w 4 l 1.5, in the order below. M4's fingers
+# alternate with MR1's, which leaves MR1's centroid one finger from M4's. M1A and M1B are
+# centred, and M4 and MD2 share a centroid a third of a finger left of centre.
+set row_order {M1A M1B MD2 M4 MR1 MD2 M1B M4 MR1 M1A M4 MR1 M1A MD2 M1B}
+set row_nets {M1A {f y} M1B {f y} MD2 {m m} M4 {x x} MR1 {z x}}
+
+# place the fingers between two dummies
 set x $g
-foreach {name kind} {DL ndum M1A n12 MD2 n12 M4 n12 MR1 n12 M1B n12 DR ndum} {
-    if {$kind eq "ndum"} {
-        mos $name nfet 4 1.5 1 $x $g 0 viadrn 0 viagate 0
-        sources_to_ring $name {0 1}
-        gates_to_ring $name
-    } else {
-        mos $name nfet 4 1.5 3 $x $g 0
-        sources_to_ring $name
-    }
+dummy DL $x $g
+set x [right DL]
+set row {}
+foreach device $row_order {
+    set name ${device}_[incr finger_count($device)]
+    mos $name nfet 4 1.5 1 $x $g 0
+    sources_to_ring $name
+    lappend row $name
     set x [right $name]
 }
+dummy DR $x $g
+set x [right DR]
+
+# drain tracks above the row, one per net
+set yf [expr {[top DL] + 0.66}]
+set yz [expr {$yf + 0.7}]
+set yx [expr {$yf + 1.4}]
+set ym [expr {$yf + 2.1}]
+set drain_track [dict create f $yf z $yz x $yx m $ym]
+
+# wire each finger
+# Diodes are strapped over their source stripe, x gates are joined in metal2 along the gate row,
+# and y gates drop to the lane under the pocket. Risers start inside the drain stripe because
+# its metal1 stops at the diffusion edge.
+set x_gates {}
+foreach name $row {
+    lassign [dict get $row_nets [lindex [split $name _] 0]] drain gate
+    set xd [sx $name 0]
+    if {$gate eq $drain} {
+        drain_bar $name $xd [sx $name 1]
+        gate_bar $name [expr {[sx $name 1] + 0.115}]
+        vwire m1 [sx $name 1] [d $name gy] [drain_y $name] 0.23
+    }
+    vwire m1 $xd [expr {[drain_end $name] - 0.3}] [dict get $drain_track $drain] 0.23
+    via1 $xd [dict get $drain_track $drain]
+    if {![info exists first_drain($drain)]} {set first_drain($drain) $xd}
+    switch $gate {
+        x {
+            via1 [gx $name 0] [d $name gy]
+            lappend x_gates [gx $name 0]
+        }
+        y {
+            vwire m1 [gx $name 0] [d $name gy] -0.9 0.23
+            set last_y_gate [gx $name 0]
+        }
+    }
+}
+hwire m2 [lindex $x_gates 0] [lindex $x_gates end] [d [lindex $row 0] gy] 0.3
+hwire m1 -0.5 $last_y_gate -0.9 0.3
 
 # XCB beside the row; its ring stays clear of the dummy's because the two differ in height
 mos XCB nfet 10 10 1 [expr {$x + 0.6}] $g 1 viadrn 0
@@ -170,17 +222,18 @@ set xm [expr {[lindex $dnw_d 2] + 6.3}]
 mos MD1 nfet 4 1.5 3 [expr {$xm + $g}] $g 0
 sources_to_ring MD1
 set dnw_m [list $xm 0 [expr {[right MD1] + $g}] [expr {[top MD1] + $g}]]
-set ym [expr {[lindex $dnw_m 3] + 6.3}]
-mos M3 nfet 4 1.5 3 [expr {$xm + $g}] [expr {$ym + $g}] 0
+set y_pocket_x [expr {[lindex $dnw_m 3] + 6.3}]
+mos M3 nfet 4 1.5 3 [expr {$xm + $g}] [expr {$y_pocket_x + $g}] 0
 sources_to_ring M3
-set dnw_x [list $xm $ym [expr {[right M3] + $g}] [expr {[top M3] + $g}]]
+set dnw_x [list $xm $y_pocket_x [expr {[right M3] + $g}] [expr {[top M3] + $g}]]
 
 # M1S on the substrate between the pockets
 mos M1S nfet 4 1.5 1 [expr {[lindex $dnw_d 2] + 1.0}] $g 1
 sources_to_ring M1S
 
-# deep n-wells with their n-well rings
-foreach area [list $dnw_d $dnw_m $dnw_x] {
+# deep n-wells with their n-well rings, keyed by the bulk net of each pocket
+set pockets [list d $dnw_d m $dnw_m x $dnw_x]
+foreach {bulk area} $pockets {
     lassign $area x1 y1 x2 y2
     box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     sky130::deep_nwell_draw
@@ -283,37 +336,23 @@ foreach i {0 1} {
 box 30.8um 19.8um 30.8um 19.8um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF w 16 l 16
 
-# loop row: drains joined above the diffusion, gates below; diodes strapped over their last source stripe
-foreach name {M1A M1B MR1 M3} {
-    drain_bar $name [sx $name 0] [sx $name 2]
-}
-foreach name {M1A M1B} {gate_bar $name}
-foreach name {MD2 M4 MD1} {
-    drain_bar $name [sx $name 0] [sx $name 3]
-    gate_bar $name [expr {[sx $name 3] + 0.115}]
-    vwire m1 [sx $name 3] [d $name gy] [drain_y $name] 0.23
-}
-gate_bar M4 [expr {[gx MR1 2] + 0.73}]
+# M3 and MD1: drains joined above the diffusion, MD1 strapped over its last source stripe
+drain_bar M3 [sx M3 0] [sx M3 2]
+drain_bar MD1 [sx MD1 0] [sx MD1 3]
+gate_bar MD1 [expr {[sx MD1 3] + 0.115}]
+vwire m1 [sx MD1 3] [d MD1 gy] [drain_y MD1] 0.23
 gate_bar M3
 
-# tracks above the loop row
-set yf [expr {[top M1A] + 0.66}]
-set yz [expr {$yf + 0.7}]
-set yx [expr {$yf + 1.4}]
-set ym [expr {$yf + 2.1}]
+# tracks from the loop row to the right
 set yb [expr {[top XCB] + 0.66}]
-foreach {name yt} [list M1A $yf M1B $yf MR1 $yz M4 $yx MD2 $ym] {
-    vwire m1 [sx $name 0] [drain_y $name] $yt 0.23
-    via1 [sx $name 0] $yt
-}
 set xf [sx PBC 0]
-set xb 58.0
+set xb [expr {$xm - 1.5}]
 set xz [expr {[lindex $dnw_x 0] + 0.4}]
-set xx 64.0
-hwire m2 [sx M1A 0] [d M1S cx] $yf 0.3
-hwire m2 [sx MR1 0] $xz $yz 0.3
-hwire m2 [sx M4 0] $xx $yx 0.3
-hwire m2 [sx MD2 0] [right MD1] $ym 0.3
+set xx [expr {[left M3] + 3.12}]
+hwire m2 $first_drain(f) [d M1S cx] $yf 0.3
+hwire m2 $first_drain(z) $xz $yz 0.3
+hwire m2 $first_drain(x) $xx $yx 0.3
+hwire m2 $first_drain(m) [right MD1] $ym 0.3
 
 # f: M1S gate, PBC drain and the top plate of XCF
 vwire m1 [d M1S cx] [d M1S gy] $yf 0.23
@@ -353,10 +392,6 @@ mcon [right MD1] 4.0
 via1 $xx $yx
 vwire m1 $xx $yx [bottom M3] 0.23
 mcon $xx [bottom M3]
-
-# y: gates of M1A and M1B to a lane under pocket d
-foreach name {M1A M1B} {vwire m1 [gx $name 1] [d $name gy] -0.9 0.23}
-hwire m1 -0.5 [gx M1B 1] -0.9 0.3
 
 # unit sources pb and pl to the cascodes
 hwire m2 [dict get $collector pb] [sx PBC 1] $track(1,pb) 0.3
@@ -467,7 +502,7 @@ foreach {a b} {U2_8 SB0 SL1 PBC PBC PLC} {
 }
 
 # vdd: rails along the array, the pocket rings and a strap on the right edge
-set xv 69.95
+set xv [expr {[lindex $dnw_m 2] + 1.18}]
 hwire m1 -0.5 [expr {$xv + 0.15}] $array_y2 0.3
 hwire m1 0 $array_x2 $array_y 0.3
 for {set xr 1.0} {$xr < $array_x2} {set xr [expr {$xr + 2.715}]} {
@@ -493,7 +528,7 @@ vwire m1 $xv 4.0 $array_y2 0.3
 # vss: rail under everything, up the left edge to XCF and up the right edge to the inverters
 set yv -1.8
 set xs_left -0.6
-set xs_right 70.6
+set xs_right [expr {$xv + 0.65}]
 hwire m2 [expr {$xs_left - 0.3}] [expr {$xs_right + 0.3}] $yv 0.6
 via2 $xs_left $yv
 vwire m3 $xs_left $yv 20.4 0.4
@@ -519,6 +554,21 @@ pin bp metal1 [d U1_0 cx] 45.0 6
 pin cp metal3 $xcp 60.0 7
 pin vdd metal1 0.0 $array_y2 8
 pin vss metal2 0.0 $yv 9
+
+# write the p-well of each pocket
+# deep_nwell_draw grows the box by 0.4 um before it draws the 1.43 um n-well ring, so the
+# p-well is the deep n-well box shrunk by 1.03 um on every side.
+set inset [expr {1.43 - 0.4}]
+set report [open cccii_q.pockets w]
+puts $report "# p-well pockets of cccii_q from layout/cccii_q.tcl: bulk net, area in um2, perimeter in um"
+foreach {bulk area} $pockets {
+    lassign $area x1 y1 x2 y2
+    set width [expr {[on_grid $x2] - [on_grid $x1] - 2 * $inset}]
+    set height [expr {[on_grid $y2] - [on_grid $y1] - 2 * $inset}]
+    puts $report [format "%s %.3f %.3f" $bulk [expr {$width * $height}] [expr {2 * ($width + $height)}]]
+}
+close $report
+puts "wrote cccii_q.pockets"
 
 select top cell
 gds write cccii_q
