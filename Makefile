@@ -1,10 +1,11 @@
 # calmbandpass: testbenches, tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac tone thd noise supply step stability
 
-.PHONY: typical test pytest layout signoff crossings lock pending clean
+.PHONY: typical test pytest layout pictures signoff crossings lock pending clean
 
 # run the filter at the typical corner and print its main figures
 typical:
@@ -18,13 +19,28 @@ test: pytest layout signoff
 # draw each cell from its Magic script into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
-layout: $(LAYOUTS:%=build/layout/%.gds)
+POCKET_CELLS := cccii_q
+layout: $(LAYOUTS:%=build/layout/%.gds) $(POCKET_CELLS:%=build/junction/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@echo "== magic layout/$*.tcl"
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
 	@test -s $@ || (cat build/layout/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1)
+
+# extract a pocket cell plainly, then put its pocket junctions at the PDK's value
+build/junction/%.spice: build/layout/%.gds layout/junctions.py
+	@mkdir -p build/junction
+	@echo "== junctions of $*"
+	signoff extract -D pockets= signoff/$*.toml $*
+	$(PYTHON) layout/junctions.py $* build/extracted/$*.spice build/layout/$*.pockets $@
+
+# draw a picture of each cell for the datasheet, committed in doc/layout
+pictures: $(LAYOUTS:%=doc/layout/%.png)
+
+doc/layout/%.png: build/layout/%.gds layout/png.py
+	@mkdir -p doc/layout
+	$(PYTHON_EXE) layout/png.py $< $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -37,10 +53,17 @@ signoff:
 
 # run the corners that sign-off leaves out, once by hand
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ss_cap_low ff_cap_high
+CROSSING_BENCHES := ac tone thd noise supply step stability
+BLOCK_BENCHES := conveyor_dc vref compliance dac_codes ac overload ripple code_change thd comparator
 crossings:
+	@mkdir -p build/crossings
+	$(PYTHON) crossings/blocks.py > build/crossings/blocks.toml
 	@for corner in $(CROSSINGS); do \
-	  for bench in ac tone thd supply stability; do \
-	    signoff sim crossings/calmbandpass.toml $$bench --corner $$corner --samples 0 | grep -E "^$$bench $$corner:" || exit 1; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/calmbandpass.toml $$bench --corner $$corner --samples 0 | grep -E "^$$bench $$corner:|^row" || exit 1; \
+	  done; \
+	  for bench in $(BLOCK_BENCHES); do \
+	    signoff sim build/crossings/blocks.toml $$bench --corner $$corner --samples 0 | grep -E "^$$bench $$corner:|^row" || exit 1; \
 	  done; \
 	done
 

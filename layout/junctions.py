@@ -1,0 +1,102 @@
+"""Pocket junctions at the PDK's value, added to Magic's extracted netlist."""
+import re
+import sys
+
+# Magic's plain capacitance of p-well over deep n-well, aF/um2 (sky130A.tech, extract section)
+MAGIC_POCKET_AF_UM2 = 120.0
+
+# pw2dn at tt (models_diodes.spice, parameters_fet_tt.spice): area and sidewall terms
+CJ = 3.824e-4          # F/m2
+MJ, PB = 0.33982, 0.58758
+CJSW = 3.743e-10       # F/m
+MJSW, PHP = 0.23357, 0.5348
+
+# Reverse bias from vdd at tt, 1.8 V, with each pocket at its level in the filter's
+# operating point at N = 15 (d near 0.14 V, m and x near vq). signoff reads one plain
+# number for every corner, so the junction stays at its tt value.
+VDD = 1.8
+LEVELS = {"d": 0.14, "m": 0.50, "x": 0.50}
+
+
+def junction(net, area, perimeter):
+    """pw2dn depletion capacitance in F for a pocket of area um2 and perimeter um."""
+    if net not in LEVELS:
+        sys.exit(f"no operating level is known for pocket {net}")
+    bias = VDD - LEVELS[net]
+    return (area * 1e-12 * CJ * (1 + bias / PB) ** -MJ
+            + perimeter * 1e-6 * CJSW * (1 + bias / PHP) ** -MJSW)
+
+
+def read_pockets(path):
+    """Net, p-well area (um2) and perimeter (um) of each pocket, as the layout script wrote them."""
+    pockets = []
+    for number, line in enumerate(open(path), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            sys.exit(f"{path}:{number}: expected 'net area perimeter', got {line!r}")
+        net, area, perimeter = fields[0], float(fields[1]), float(fields[2])
+        if area <= 0 or perimeter <= 0:
+            sys.exit(f"{path}:{number}: area and perimeter must be positive")
+        pockets.append((net, area, perimeter))
+    if not pockets:
+        sys.exit(f"{path}: no pocket listed")
+    return pockets
+
+
+def value(text):
+    """A SPICE number with an optional scale suffix."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(text)
+    suffix = match.group(2).lower()
+    return float(match.group(1)) * scales.get(suffix[:1], 1.0)
+
+
+def main(cell, extracted, pockets_path, output):
+    pockets = read_pockets(pockets_path)
+    lines = open(extracted).read().splitlines()
+    ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        sys.exit(f"{extracted}: expected one subcircuit")
+
+    # take Magic's area term off each pocket's capacitor to vdd
+    for net, area, perimeter in pockets:
+        magic_f = MAGIC_POCKET_AF_UM2 * area * 1e-18
+        found = False
+        for i, line in enumerate(lines):
+            fields = line.split()
+            if len(fields) == 4 and fields[0].upper().startswith("C") and set(fields[1:3]) == {net, "vdd"}:
+                remainder = value(fields[3]) - magic_f
+                if remainder < -1e-18:
+                    sys.exit(f"{extracted}: {net} to vdd holds {value(fields[3]):.4g} F, less than the "
+                             f"{magic_f:.4g} F of its pocket")
+                lines[i] = f"{fields[0]} {fields[1]} {fields[2]} {max(remainder, 0.0):.6g}"
+                found = True
+                break
+        if not found:
+            sys.exit(f"{extracted}: no capacitor from {net} to vdd, so the pocket of {net} was not extracted")
+        print(f"{cell}: pocket {net}, {area:.1f} um2, {perimeter:.1f} um, "
+              f"Magic's {magic_f * 1e15:.2f} fF taken off")
+
+    # add the PDK's junction of each pocket to vdd
+    added = []
+    for net, area, perimeter in pockets:
+        capacitance = junction(net, area, perimeter)
+        added.append(f"Cpocket_{net} {net} vdd {capacitance:.4g}")
+        print(f"{cell}: pocket {net}, PDK junction {capacitance * 1e15:.1f} fF at tt")
+    lines[ends[0]:ends[0]] = added
+    lines.insert(1, f"* Magic's extraction of {cell} with each pocket's junction at the PDK's pw2dn value, "
+                    f"written by layout/junctions.py")
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"{cell}: wrote {output}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: junctions.py CELL EXTRACTED POCKETS OUTPUT")
+    main(*sys.argv[1:])
