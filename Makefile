@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac tone thd noise supply step stability
 
-.PHONY: typical test pytest layout pictures signoff crossings lock pending clean
+.PHONY: typical test pytest layout pictures signoff crossings junction-corners lock pending clean
 
 # run the filter at the typical corner and print its main figures
 typical:
@@ -19,7 +19,7 @@ test: pytest layout signoff
 # draw each cell from its Magic script into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
-POCKET_CELLS := cccii_q
+POCKET_CELLS := cccii cccii_q
 layout: $(LAYOUTS:%=build/layout/%.gds) $(POCKET_CELLS:%=build/junction/%.spice)
 
 build/layout/%.gds: layout/%.tcl
@@ -34,6 +34,22 @@ build/junction/%.spice: build/layout/%.gds layout/junctions.py
 	@echo "== junctions of $*"
 	signoff extract -D pockets= signoff/$*.toml $*
 	$(PYTHON) layout/junctions.py $* build/extracted/$*.spice build/layout/$*.pockets $@
+
+# the locked rows' benches at ss_cold and ff_hot with the pocket junctions at those corners'
+# values, standing in where signoff takes one extracted netlist for every corner
+JUNCTION_BENCHES := ac step thd supply tone stability
+junction-corners: layout
+	@for process in ss ff; do \
+	  mkdir -p build/junction/$$process; \
+	  for cell in $(POCKET_CELLS); do \
+	    $(PYTHON) layout/junctions.py $$cell build/extracted/$$cell.spice build/layout/$$cell.pockets \
+	      build/junction/$$process/$$cell.spice $$process || exit 1; \
+	  done; \
+	done
+	signoff sim signoff/calmbandpass.toml $(JUNCTION_BENCHES) --corner ss_cold --samples 0 \
+	  -D junctions=build/junction/ss --out build/junction/ss/sim | tee build/junction/ss/sim.txt
+	signoff sim signoff/calmbandpass.toml $(JUNCTION_BENCHES) --corner ff_hot --samples 0 \
+	  -D junctions=build/junction/ff --out build/junction/ff/sim | tee build/junction/ff/sim.txt
 
 # draw a picture of each cell for the datasheet, committed in doc/layout
 pictures: $(LAYOUTS:%=doc/layout/%.png)
@@ -55,17 +71,23 @@ signoff:
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ss_cap_low ff_cap_high
 CROSSING_BENCHES := ac tone thd noise supply step stability
 BLOCK_BENCHES := conveyor_dc vref compliance dac_codes ac overload ripple code_change thd comparator
-crossings:
-	@mkdir -p build/crossings
-	$(PYTHON) crossings/blocks.py > build/crossings/blocks.toml
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/calmbandpass.toml $$bench --corner $$corner --samples 0 | grep -E "^$$bench $$corner:|^row" || exit 1; \
-	  done; \
-	  for bench in $(BLOCK_BENCHES); do \
-	    signoff sim build/crossings/blocks.toml $$bench --corner $$corner --samples 0 | grep -E "^$$bench $$corner:|^row" || exit 1; \
-	  done; \
+crossings: $(CROSSINGS:%=build/crossings/out/%.txt)
+
+# one crossing: the locked rows' benches on the drawn core, the project's rows on the schematic
+build/crossings/out/%.txt: layout
+	@mkdir -p build/crossings/out
+	$(PYTHON) crossings/blocks.py > build/crossings/blocks.$*.toml
+	@rm -f $@.part
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/calmbandpass.toml $$bench --corner $* --samples 0 -j 1 --out build/crossings/$*.$$bench \
+	    | grep -E "^$$bench $*:|^row" >> $@.part || exit 1; \
 	done
+	@for bench in $(BLOCK_BENCHES); do \
+	  signoff sim build/crossings/blocks.$*.toml $$bench --corner $* --samples 0 -j 1 --out build/crossings/$*.$$bench \
+	    | grep -E "^$$bench $*:|^row" >> $@.part || exit 1; \
+	done
+	@mv $@.part $@
+	@cat $@
 
 # copy the locked limits from the shared folder beside the checkout
 lock:

@@ -157,3 +157,89 @@ Later cases
        drawn area, d's included in its budget.
      - ``stability.pm_deg`` and ``ac.q``. The kit's diode model is not used,
        see the note on the well diode.
+
+Review of the first circuit
+---------------------------
+
+The landed cells were run at tt as a new user would run them, and each case
+below was found that way. The fixes ease no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The class-AB output has no standing current, so a bare
+       diode-connected comparator input rectifies it (THD 43%, ``out`` down
+       to 0.16 V, f0 moved to 8.91 kHz). The testbench's 40 nA bias hid this,
+       and with a 20 nA threshold the comparator never decided.
+     - serious
+     - A comparator testbench with a real decision stage: the input diode
+       biased at 40 nA, a mirror into a source of 40 nA plus a 4 nA
+       threshold, and an inverter. The README's pin table states that the
+       comparator input must carry at least 40 nA of standing current.
+     - ``comparator.edges_signal`` (10 edges in 10 periods) and
+       ``comparator.edges_quiet`` (none), met at tt, ss_cold and ff_hot
+       (blocks rows).
+   * - F2
+     - THD at 0.5 I0 and f0 is 1.82% at N = 1 against 0.84% at N = 15, mostly
+       second harmonic.
+     - moderate
+     - Traced to the X stages' standing imbalance, which does not scale with
+       I0: the sensor's 51 pA into ``in`` and the vqx offset turned into DC
+       by conveyor Q. Not mended, because its mend is the vqx offset, which
+       is open with its attempts.
+     - ``thd_n1`` (blocks row, 1% at most), open at 1.79% (tt). See the note
+       on distortion at N = 1.
+   * - F3
+     - The bottom Z replicas have no cascode, and out_compliance misses 5% at
+       ff_hot.
+     - moderate
+     - A cascode that holds a replica's drain near x leaves ``inner`` 0.12 V
+       and ``out`` 0.11 V short at ff_hot, so the replicas stay uncascoded.
+       Each cell gives its node margins, and the Z mirror note gives the
+       replica's output conductance and its effect on Q (doubling it moves
+       Q from 1.99 to 1.94). Two more attempts at out_compliance are
+       recorded.
+     - ``compliance.compliance_err_pct``, open at 5.6% (ff_hot) with four
+       attempts recorded.
+   * - F4
+     - A 10 mV sine on the supply at f0 gives an output tone only about
+       30 dB below the output for 0.5 I0.
+     - minor
+     - A ripple testbench. The path runs through the bias line bp, whose
+       capacitance to vss divides the ripple against the bias diode. No
+       cheap mend was found, and the drawn bias line must keep its
+       capacitance to vdd.
+     - ``ripple.reject_f0_db`` 26.1 dB and ``ripple.reject_1k_db`` 71.9 dB
+       (tt, schematic). The specification sets no limit. See the note on
+       supply ripple.
+   * - F5
+     - The decay ratio at Q code 3 is 0.0063, about 40 times what a clean
+       ring of Q 3.58 leaves.
+     - minor
+     - The ring is clean, and the tail is the filter's DC transmission of
+       -47.7 dB, set by conveyor 2's replica conductance at ``inner``. No
+       change was needed.
+     - ``step.decay_ratio`` (met with a margin of 80). See the note on the
+       step tail.
+   * - F6
+     - Conveyor 1 ties z1 and z2 to vdd, so its two bottom replicas sink
+       2 I_X for nothing.
+     - minor
+     - Kept. Without the Z copies the phase margin of the follower loops
+       falls from 53 to 44.5 degrees. The reason is given at the instance in
+       the top cell.
+     - ``stability.pm_deg`` (met, 53.3 degrees at tt on the drawn core).
+   * - F7
+     - A repeated time point passes the reader and ends as "thd_pct is not
+       finite" with no file named.
+     - minor
+     - The wrdata reader refuses a repeated scale point and names the file
+       and line.
+     - The measurement tests (pytest).

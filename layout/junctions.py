@@ -5,26 +5,35 @@ import sys
 # Magic's plain capacitance of p-well over deep n-well, aF/um2 (sky130A.tech, extract section)
 MAGIC_POCKET_AF_UM2 = 120.0
 
-# pw2dn at tt (models_diodes.spice, parameters_fet_tt.spice): area and sidewall terms
-CJ = 3.824e-4          # F/m2
+# pw2dn (the kit's pw2dn model): area and sidewall terms before the corner multipliers
+CJ = 3.8945e-4                # F/m2
 MJ, PB = 0.33982, 0.58758
-CJSW = 3.743e-10       # F/m
+CJSW = 3.743e-10              # F/m
 MJSW, PHP = 0.23357, 0.5348
 
-# Reverse bias from vdd at tt, 1.8 V, with each pocket at its level in the filter's
-# operating point at N = 15 (d near 0.14 V, m and x near vq). signoff reads one plain
-# number for every corner, so the junction stays at its tt value.
-VDD = 1.8
+# the kit's area and perimeter multipliers of each process corner, with the supply of the
+# sign-off corner that uses it (tt 1.8 V, ss_cold 1.62 V, ff_hot 1.98 V)
+PROCESS = {
+    "tt": (0.982, 0.96304, 1.80),
+    "ss": (1.189, 1.008, 1.62),
+    "ff": (0.77428, 0.91799, 1.98),
+}
+
+# Each pocket sits at its level in the filter's operating point at N = 15 (d near
+# 0.14 V, m and x near vq), reverse biased from vdd. signoff reads one plain number
+# for every corner, so the netlist that it simulates holds the tt value; the ss and ff
+# values serve the stand-in runs (doc/notes/pocket-junctions.md). Temperature is left out.
 LEVELS = {"d": 0.14, "m": 0.50, "x": 0.50}
 
 
-def junction(net, area, perimeter):
+def junction(net, area, perimeter, process="tt"):
     """pw2dn depletion capacitance in F for a pocket of area um2 and perimeter um."""
     if net not in LEVELS:
         sys.exit(f"no operating level is known for pocket {net}")
-    bias = VDD - LEVELS[net]
-    return (area * 1e-12 * CJ * (1 + bias / PB) ** -MJ
-            + perimeter * 1e-6 * CJSW * (1 + bias / PHP) ** -MJSW)
+    area_mult, perimeter_mult, vdd = PROCESS[process]
+    bias = vdd - LEVELS[net]
+    return (area * 1e-12 * CJ * area_mult * (1 + bias / PB) ** -MJ
+            + perimeter * 1e-6 * CJSW * perimeter_mult * (1 + bias / PHP) ** -MJSW)
 
 
 def read_pockets(path):
@@ -56,7 +65,7 @@ def value(text):
     return float(match.group(1)) * scales.get(suffix[:1], 1.0)
 
 
-def main(cell, extracted, pockets_path, output):
+def main(cell, extracted, pockets_path, output, process="tt"):
     pockets = read_pockets(pockets_path)
     lines = open(extracted).read().splitlines()
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -85,18 +94,18 @@ def main(cell, extracted, pockets_path, output):
     # add the PDK's junction of each pocket to vdd
     added = []
     for net, area, perimeter in pockets:
-        capacitance = junction(net, area, perimeter)
+        capacitance = junction(net, area, perimeter, process)
         added.append(f"Cpocket_{net} {net} vdd {capacitance:.4g}")
-        print(f"{cell}: pocket {net}, PDK junction {capacitance * 1e15:.1f} fF at tt")
+        print(f"{cell}: pocket {net}, PDK junction {capacitance * 1e15:.1f} fF at {process}")
     lines[ends[0]:ends[0]] = added
-    lines.insert(1, f"* Magic's extraction of {cell} with each pocket's junction at the PDK's pw2dn value, "
-                    f"written by layout/junctions.py")
+    lines.insert(1, f"* Magic's extraction of {cell} with each pocket's junction at the PDK's pw2dn value "
+                    f"for process {process}, written by layout/junctions.py")
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"{cell}: wrote {output}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: junctions.py CELL EXTRACTED POCKETS OUTPUT")
+    if len(sys.argv) not in (5, 6) or (len(sys.argv) == 6 and sys.argv[5] not in PROCESS):
+        sys.exit("usage: junctions.py CELL EXTRACTED POCKETS OUTPUT [tt|ss|ff]")
     main(*sys.argv[1:])

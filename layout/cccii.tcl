@@ -1,0 +1,500 @@
+# cccii conveyor
+
+# margin from a deep n-well box to the device rings inside it
+set g 1.38
+
+proc on_grid {v} {expr {round($v * 200) / 200.0}}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# wires along x or along y
+proc hwire {layer x1 x2 y w} {rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]}
+proc vwire {layer x y1 y2 w} {rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
+
+# contacts with their landings
+proc mcon {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Place a transistor with the lower-left corner of its guard ring's centre line at (x, y).
+# Gate contacts go on top (top 1) or at the bottom (top 0). Sources carry no metal1
+# unless viasrc is given.
+proc mos {name type w l nf x y top args} {
+    global dev
+    set p [expr {$l + 0.29}]
+    set rx [expr {$nf * $p / 2 + 0.57}]
+    set gap [expr {$type eq "pfet" ? 0.835 : 0.785}]
+    set pad [expr {$type eq "pfet" ? 0.32 : 0.275}]
+    set ry [expr {($w + $gap + 0.475) / 2}]
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf m 1 guard 1 \
+        topc $top botc [expr {!$top}] viasrc 0 {*}$args
+    set cx [expr {$x + $rx}]
+    set cy [expr {$y + $ry}]
+    if {$top} {
+        set dtop [expr {$cy + $ry - $gap}]
+        set dbot [expr {$cy - $ry + 0.475}]
+        set gy [expr {$dtop + $pad}]
+    } else {
+        set dtop [expr {$cy + $ry - 0.475}]
+        set dbot [expr {$cy - $ry + $gap}]
+        set gy [expr {$dbot - $pad}]
+    }
+    set dev($name) [dict create type $type l $l nf $nf p $p cx $cx cy $cy rx $rx ry $ry \
+        dtop $dtop dbot $dbot gy $gy top $top]
+}
+proc d {name key} {global dev; dict get $dev($name) $key}
+
+# x of diffusion stripe k (drains even, sources odd) and of gate finger j
+proc sx {name k} {expr {[d $name cx] + ($k - [d $name nf] / 2.0) * [d $name p]}}
+proc gx {name j} {expr {[d $name cx] + ($j + 0.5 - [d $name nf] / 2.0) * [d $name p]}}
+
+# ring centre lines
+proc left {name} {expr {[d $name cx] - [d $name rx]}}
+proc right {name} {expr {[d $name cx] + [d $name rx]}}
+proc bottom {name} {expr {[d $name cy] - [d $name ry]}}
+proc top {name} {expr {[d $name cy] + [d $name ry]}}
+
+# tie source stripes to the ring on the side away from the gate contacts
+proc sources_to_ring {name {stripes {}}} {
+    if {$stripes eq ""} {
+        for {set k 1} {$k <= [d $name nf]} {incr k 2} {lappend stripes $k}
+    }
+    foreach k $stripes {
+        set x [sx $name $k]
+        if {[d $name top]} {
+            rect li [expr {$x - 0.085}] [bottom $name] [expr {$x + 0.085}] [d $name dbot]
+        } else {
+            rect li [expr {$x - 0.085}] [d $name dtop] [expr {$x + 0.085}] [top $name]
+        }
+    }
+}
+
+# tie the gate contacts of a dummy to its ring
+proc gates_to_ring {name} {
+    for {set j 0} {$j < [d $name nf]} {incr j} {
+        set x [gx $name $j]
+        if {[d $name top]} {
+            rect li [expr {$x - 0.085}] [d $name gy] [expr {$x + 0.085}] [top $name]
+        } else {
+            rect li [expr {$x - 0.085}] [bottom $name] [expr {$x + 0.085}] [d $name gy]
+        }
+    }
+}
+
+# metal1 bar over the gate contacts, from the first finger to x2 (default: the last finger)
+proc gate_bar {name {x2 {}}} {
+    set half [expr {[d $name l] / 2 - 0.02}]
+    set x1 [expr {[gx $name 0] - $half}]
+    if {$x2 eq ""} {set x2 [expr {[gx $name [expr {[d $name nf] - 1}]] + $half}]}
+    hwire m1 $x1 $x2 [d $name gy] 0.23
+}
+
+# drain stripe end on the side away from the gate, and a bar just beyond it
+proc drain_end {name} {expr {[d $name top] ? [d $name dbot] : [d $name dtop]}}
+proc drain_y {name} {
+    expr {[d $name top] ? [d $name dbot] - 0.05 : [d $name dtop] + 0.05}
+}
+proc drain_bar {name x1 x2} {
+    hwire m1 [expr {$x1 - 0.115}] [expr {$x2 + 0.115}] [drain_y $name] 0.3
+}
+
+# metal1 from stripe k out past the ring to y
+proc drain_out {name k y} {vwire m1 [sx $name $k] [drain_end $name] $y 0.23}
+
+# join the rings of two neighbours in local interconnect at height y
+proc ring_join {a b y} {
+    rect li [right $a] [expr {$y - 0.085}] [left $b] [expr {$y + 0.085}]
+}
+
+# a port label on a small box of metal
+proc pin {name layer x y n} {
+    box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
+        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $name center $layer
+    port make $n
+}
+
+# place a row of single w 4 l 1.5 fingers with abutted rings from x and return its right
+# end. A device's fingers are named DEVICE_1, DEVICE_2 and so on, and names starting
+# with D are dummies tied to the ring.
+proc finger_row {x y devices} {
+    global finger_count placed
+    foreach device $devices {
+        if {[string match D* $device]} {
+            mos $device nfet 4 1.5 1 $x $y 0 viadrn 0 viagate 0
+            sources_to_ring $device {0 1}
+            gates_to_ring $device
+            set name $device
+        } else {
+            set name ${device}_[incr finger_count($device)]
+            mos $name nfet 4 1.5 1 $x $y 0
+            sources_to_ring $name
+            lappend placed $name
+        }
+        set x [right $name]
+    }
+    return $x
+}
+
+drc off
+snap internal
+load cccii
+
+# place the loop row in pocket d, dummies at both ends
+# Each device's centroid lies within a sixth of a finger pitch of the row's centre, and
+# that of M1A and M1B together exactly on it. M4, MR1 and MR2 also spread equally about
+# the centre to within 3%, so a curved gradient moves the Z copies with M4.
+set placed {}
+set loop_order {M1B M4 MR1 M1A MR2 MD2 MR2 MD2 MR1 M1B M1A M4 M1A M4 MD2 MR1 MR2 M1B}
+set x [finger_row $g $g [list DL {*}$loop_order DR]]
+set row $placed
+
+# place XCB beside the row, its ring joined to the row's along the bottom
+# XCB is drawn as two fingers of w 5, so pocket d is only 1 um taller than the row needs.
+mos XCB nfet 5 10 2 [expr {$x + 0.6}] $g 1 viadrn 0
+sources_to_ring XCB {0 1 2}
+gate_bar XCB
+rect li [right DR] [expr {$g - 0.085}] [left XCB] [expr {$g + 0.085}]
+set dnw_d [list 0 0 [expr {[right XCB] + $g}] [expr {[top XCB] + $g}]]
+
+# place M1S on the substrate right of pocket d
+mos M1S nfet 4 1.5 1 [expr {[lindex $dnw_d 2] + 1.0}] $g 1
+sources_to_ring M1S
+
+# place the source units, 4 x 8 sites with the units in rows 1 and 2
+set array_y [expr {[lindex $dnw_d 3] + 4.5 + 0.3}]
+set plan {pb pl pb pb pl pb}
+for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 8} {incr c} {
+        set name U${r}_$c
+        set ux [expr {$c * 5.43}]
+        set uy [expr {$array_y + $r * 9.31}]
+        if {$r == 0 || $r == 3 || $c == 0 || $c == 7} {
+            mos $name pfet 8 4 1 $ux $uy 1 viadrn 0 viagate 0
+            sources_to_ring $name {0 1}
+            gates_to_ring $name
+        } else {
+            mos $name pfet 8 4 1 $ux $uy 1
+            sources_to_ring $name
+            set net($name) [lindex $plan [expr {$c - 1}]]
+        }
+    }
+}
+set array_x2 [right U0_7]
+set array_y2 [top U3_7]
+
+# place the cascodes right of the array
+set x [expr {$array_x2 + 0.5}]
+mos PBC pfet 16 1 1 $x $array_y 1 viasrc 100
+mos PLC pfet 8 1 1 $x [expr {[top PBC] + 0.5}] 1 viasrc 100
+
+# place pocket m above pocket d and pocket x above pocket m, right of the cascodes
+# and clear of their n-well, each with dummies as in the loop row
+set xm [expr {[right PBC] + 5.0}]
+set y [expr {[lindex $dnw_d 3] + 6.3}]
+set x [finger_row [expr {$xm + $g}] [expr {$y + $g}] {DM1 MD1 MD1 MD1 DM2}]
+set dnw_m [list $xm $y [expr {$x + $g}] [expr {[top DM1] + $g}]]
+set y [expr {[lindex $dnw_m 3] + 6.3}]
+set x [finger_row [expr {$xm + $g}] [expr {$y + $g}] {DX1 M3 M3 M3 DX2}]
+set dnw_x [list $xm $y [expr {$x + $g}] [expr {[top DX1] + $g}]]
+
+# draw the deep n-wells with their n-well rings
+foreach area [list $dnw_d $dnw_m $dnw_x] {
+    lassign $area x1 y1 x2 y2
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    sky130::deep_nwell_draw
+}
+
+# place the top mirror above pocket x and clear of the n-well of PLC, with an MTC0
+# drain over the drains of M3
+set y [expr {max([lindex $dnw_x 3] + 4.5 + 0.3, [top PLC] + 1.9)}]
+set x [expr {[right PBC] + 0.5}]
+foreach {name w l nf} {MTC1 6 1 1 MT1 6 1.5 1 MT0 6 1.5 1 MTC0 6 0.5 4 MT2 6 1.5 1 MTC2 6 1 1} {
+    if {[string match MTC* $name]} {
+        mos $name pfet $w $l $nf $x $y 1 viasrc 100
+    } else {
+        mos $name pfet $w $l $nf $x $y 1
+        sources_to_ring $name
+    }
+    set x [expr {[right $name] + 0.5}]
+}
+set xt [sx MTC0 2]
+if {$xt < [sx M3_1 0] || $xt > [sx M3_3 0]} {error "MTC0 is not over the drains of M3"}
+
+# place XCF right of pocket m
+set xcf_x [expr {[lindex $dnw_m 2] + 1.5}]
+set xcf_y [lindex $dnw_m 1]
+box ${xcf_x}um ${xcf_y}um ${xcf_x}um ${xcf_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCF w 10 l 10
+set xcf_mid [expr {$xcf_y + 5.2}]
+
+# join the n-well rings of the array, cascodes and mirror in local interconnect
+ring_join U0_7 PBC [expr {$array_y + 4.0}]
+rect li [expr {[d PBC cx] - 1.0}] [top PBC] [expr {[d PBC cx] - 0.8}] [bottom PLC]
+foreach {a b} {MTC1 MT1 MT1 MT0 MT0 MTC0 MTC0 MT2 MT2 MTC2} {
+    ring_join $a $b [d $a cy]
+}
+
+# wire the loop row: drains up to their tracks, diodes strapped over the source stripe,
+# x gates on a metal2 bus and y gates down to a lane under pocket d
+set loop_nets {M1A {f y} M1B {f y} MD2 {m m} M4 {x x} MR1 {z1 x} MR2 {z2 x}}
+set yf [expr {[top DL] + 0.66}]
+set yz1 [expr {$yf + 0.7}]
+set yz2 [expr {$yf + 1.4}]
+set yx [expr {$yf + 2.1}]
+set ymt [expr {$yf + 2.8}]
+set loop_track [dict create f $yf z1 $yz1 z2 $yz2 x $yx m $ymt]
+set x_gates {}
+foreach name $row {
+    lassign [dict get $loop_nets [lindex [split $name _] 0]] drain gate
+    set xd [sx $name 0]
+    if {$gate eq $drain} {
+        drain_bar $name $xd [sx $name 1]
+        gate_bar $name [expr {[sx $name 1] + 0.115}]
+        vwire m1 [sx $name 1] [d $name gy] [drain_y $name] 0.23
+    }
+    vwire m1 $xd [expr {[drain_end $name] - 0.3}] [dict get $loop_track $drain] 0.23
+    via1 $xd [dict get $loop_track $drain]
+    lappend drains($drain) $xd
+    if {$gate eq "x"} {
+        via1 [gx $name 0] [d $name gy]
+        lappend x_gates [gx $name 0]
+    } elseif {$gate eq "y"} {
+        vwire m1 [gx $name 0] [d $name gy] -0.9 0.23
+        set last_y_gate [gx $name 0]
+    }
+}
+hwire m2 [lindex $x_gates 0] [lindex $x_gates end] [d DL gy] 0.3
+hwire m1 -0.5 $last_y_gate -0.9 0.3
+
+# join the fingers of MD1 and M3, each MD1 finger strapped as a diode
+foreach name {MD1_1 MD1_2 MD1_3} {
+    gate_bar $name [expr {[sx $name 1] + 0.115}]
+    vwire m1 [sx $name 1] [d $name gy] [drain_y $name] 0.23
+}
+drain_bar MD1_1 [sx MD1_1 0] [sx MD1_3 1]
+drain_bar M3_1 [sx M3_1 0] [sx M3_3 0]
+hwire m1 [expr {[gx M3_1 0] - 0.73}] [expr {[gx M3_3 0] + 0.73}] [d M3_1 gy] 0.23
+
+# run the loop row nets to the right along their tracks
+set xf [sx PBC 0]
+set xz1 [sx MTC1 0]
+set xz2 [sx MTC2 0]
+set xb [expr {$xm - 1.9}]
+set x_riser [d DM2 cx]
+set m_riser [d MD1_2 cx]
+foreach {signal xend} [list f [d M1S cx] z1 $xz1 z2 $xz2 x $x_riser m $m_riser] {
+    set ends [list {*}$drains($signal) $xend]
+    hwire m2 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] [dict get $loop_track $signal] 0.3
+}
+
+# tie the M1S drain to the ring of pocket d
+hwire m1 [right XCB] [sx M1S 0] 3.0 0.23
+mcon [right XCB] 3.0
+
+# tie the m and x tracks to the rings of their pockets, x through the dummy column
+via1 $m_riser $ymt
+vwire m1 $m_riser $ymt [bottom MD1_2] 0.23
+mcon $m_riser [bottom MD1_2]
+via1 $x_riser $yx
+vwire m1 $x_riser $yx [bottom DX2] 0.23
+mcon $x_riser [bottom DX2]
+
+# connect f to the M1S gate, the PBC drain and the top plate of XCF
+vwire m1 [d M1S cx] [d M1S gy] $yf 0.23
+via1 [d M1S cx] $yf
+set yfb [expr {$array_y - 0.5}]
+drain_out PBC 0 $yfb
+via1 $xf $yfb
+via2 $xf $yfb
+via2 $xf $yf
+vwire m3 $xf $yf $xcf_mid 0.4
+via3 $xf $xcf_mid
+hwire m4 $xf [expr {$xcf_x + 1.0}] $xcf_mid 0.5
+
+# connect b (XCB and M3 gates, MD1 and the PLC drain) on one riser left of the pockets
+set yb [expr {$ymt + 0.7}]
+vwire m1 [d XCB cx] [d XCB gy] $yb 0.23
+via1 [d XCB cx] $yb
+hwire m2 $xb [d XCB cx] $yb 0.3
+via1 $xb $yb
+hwire m1 $xb [sx MD1_1 0] [drain_y MD1_1] 0.3
+hwire m1 $xb [gx M3_1 0] [d M3_1 gy] 0.23
+set ybt [expr {[bottom PLC] - 0.25}]
+drain_out PLC 0 $ybt
+via1 $xf $ybt
+hwire m2 $xf $xb $ybt 0.3
+via1 $xb $ybt
+vwire m1 $xb $yb [expr {max($ybt, [d M3_1 gy])}] 0.23
+
+# collect the unit drains on two metal2 tracks a row, joined over the right dummy column
+set collector [dict create pb [expr {[d U1_7 cx] - 1.1}] pl [expr {[d U1_7 cx] + 0.1}]]
+for {set r 1} {$r <= 2} {incr r} {
+    set k 0
+    foreach n {pb pl} {
+        set ty [expr {[d U${r}_1 dbot] + 1.0 + 0.8 * $k}]
+        set track($r,$n) $ty
+        set first {}
+        for {set c 1} {$c <= 6} {incr c} {
+            if {$net(U${r}_$c) eq $n} {
+                via1 [sx U${r}_$c 0] $ty
+                if {$first eq ""} {set first [sx U${r}_$c 0]}
+            }
+        }
+        hwire m2 $first [dict get $collector $n] $ty 0.3
+        via1 [dict get $collector $n] $ty
+        incr k
+    }
+}
+foreach n {pb pl} {
+    vwire m1 [dict get $collector $n] $track(1,$n) $track(2,$n) 0.23
+}
+
+# run pb and pl to the cascode sources
+hwire m2 [dict get $collector pb] [sx PBC 1] $track(1,pb) 0.3
+via1 [sx PBC 1] $track(1,pb)
+hwire m2 [dict get $collector pl] [sx PLC 1] $track(2,pl) 0.3
+via1 [sx PLC 1] $track(2,pl)
+
+# join the unit gates (bp) by a bus along each row and a spine over the left dummy column
+for {set r 1} {$r <= 2} {incr r} {
+    hwire m1 [expr {[d U${r}_0 cx] - 0.15}] [expr {[gx U${r}_6 0] + 1.98}] [d U${r}_1 gy] 0.23
+}
+vwire m1 [d U1_0 cx] [d U1_1 gy] [d U2_1 gy] 0.3
+
+# join the mirror drains to the cascode sources (tm, tm1 and tm2)
+set y1 [expr {[bottom MT0] - 0.3}]
+set y3 [expr {$y1 - 1.0}]
+foreach {a ka b kb} {MTC1 1 MT1 0 MT2 0 MTC2 1} {
+    drain_out $a $ka $y1
+    drain_out $b $kb $y1
+    hwire m2 [sx $a $ka] [sx $b $kb] $y1 0.3
+    via1 [sx $a $ka] $y1
+    via1 [sx $b $kb] $y1
+}
+set ytm [expr {[d MTC0 dbot] + 1.0}]
+hwire m2 [sx MT0 0] [sx MTC0 3] $ytm 0.3
+foreach {name k} {MT0 0 MTC0 1 MTC0 3} {via1 [sx $name $k] $ytm}
+
+# join the MTC0 drains and the mirror gates (t) on a metal2 bar across the row, and take
+# one MTC0 drain straight down to the drains of M3
+set ytd [expr {[d MTC0 dbot] + 1.8}]
+hwire m2 [gx MT1 0] [gx MT2 0] $ytd 0.3
+foreach k {0 2 4} {via1 [sx MTC0 $k] $ytd}
+foreach name {MT1 MT0 MT2} {
+    vwire m1 [gx $name 0] [d $name gy] $ytd 0.23
+    via1 [gx $name 0] $ytd
+}
+vwire m1 $xt [drain_y M3_1] [d MTC0 dbot] 0.23
+
+# take the z1 and z2 cascode drains down to the loop row tracks
+foreach {name xz yz} [list MTC1 $xz1 $yz1 MTC2 $xz2 $yz2] {
+    drain_out $name 0 $y3
+    via1 $xz $y3
+    via2 $xz $y3
+    via2 $xz $yz
+    vwire m3 $xz $yz $y3 0.4
+}
+
+# join the cascode gates (cp)
+gate_bar MTC0
+set xcp [sx PBC 1]
+set ycp [d MTC1 gy]
+hwire m2 $xcp [gx MTC2 0] $ycp 0.3
+foreach name {MTC1 MTC2} {via1 [gx $name 0] $ycp}
+via1 [gx MTC0 1] $ycp
+via2 $xcp $ycp
+foreach name {PBC PLC} {
+    via1 [gx $name 0] [d $name gy]
+    hwire m2 [gx $name 0] $xcp [d $name gy] 0.3
+    via2 $xcp [d $name gy]
+}
+vwire m3 $xcp [d PBC gy] $ycp 0.4
+
+# tie vdd rails round the array to the deep n-well rings, the mirror and the right edge
+set xv [expr {[right M1S] + 0.8}]
+hwire m1 -0.5 [expr {$xv + 0.15}] $array_y2 0.3
+hwire m1 -0.5 $array_x2 $array_y 0.3
+vwire m1 -0.35 $array_y $array_y2 0.3
+for {set xr 1.0} {$xr < $array_x2} {set xr [expr {$xr + 2.715}]} {
+    mcon $xr $array_y2
+    mcon $xr $array_y
+}
+set ntap_top [expr {[lindex $dnw_d 3] + 0.03}]
+foreach xr {1.0 36.43} {
+    mcon $xr $ntap_top
+    vwire m1 $xr $ntap_top $array_y 0.23
+}
+set ntap_right [expr {[lindex $dnw_m 2] + 0.03}]
+set yrs [list [expr {[lindex $dnw_m 1] + 4.0}] [expr {[lindex $dnw_x 1] + 4.0}]]
+foreach yr $yrs {
+    mcon $ntap_right $yr
+    hwire m1 $ntap_right $xv $yr 0.23
+}
+vwire m1 $xv [lindex $yrs 0] $array_y2 0.3
+set xmv [expr {[left MT0] + 0.5}]
+mcon $xmv [top MT0]
+vwire m1 $xmv [top MT0] $array_y2 0.23
+
+# run vss under everything and up the right edge to the bottom plate of XCF
+set yv -1.8
+set xs [expr {$xv + 0.7}]
+hwire m2 -0.5 [expr {$xs + 0.3}] $yv 0.6
+mcon [d M1S cx] [bottom M1S]
+vwire m1 [d M1S cx] [bottom M1S] $yv 0.23
+via1 [d M1S cx] $yv
+via2 $xs $yv
+vwire m3 $xs $yv $xcf_mid 0.4
+hwire m3 [expr {$xcf_x + 11.0}] $xs $xcf_mid 0.6
+
+# label the ports in the schematic's order
+pin y metal1 -0.3 -0.9 1
+pin x metal2 [expr {[lindex $drains(x) 0] + 0.5}] $yx 2
+pin z1 metal3 $xz1 [expr {$y3 - 1.0}] 3
+pin z2 metal3 $xz2 [expr {$y3 - 1.0}] 4
+pin bp metal1 [d U1_0 cx] [expr {([d U1_1 gy] + [d U2_1 gy]) / 2}] 5
+pin cp metal3 $xcp [expr {$ycp - 2.0}] 6
+pin vdd metal1 0.0 $array_y2 7
+pin vss metal2 0.0 $yv 8
+
+# write each pocket's p-well, inside its n-well ring, for the junction netlist
+# deep_nwell_draw grows the box by 0.4 um before it draws the 1.43 um n-well ring, so the
+# p-well is the deep n-well box shrunk by 1.03 um on every side.
+set out [open cccii.pockets w]
+puts $out "# p-well pockets of cccii from layout/cccii.tcl: bulk net, area in um2, perimeter in um"
+foreach {pocket area} [list d $dnw_d m $dnw_m x $dnw_x] {
+    lassign $area x1 y1 x2 y2
+    set w [expr {$x2 - $x1 - 2 * 1.03}]
+    set h [expr {$y2 - $y1 - 2 * 1.03}]
+    puts $out [format "%s %.2f %.2f" $pocket [expr {$w * $h}] [expr {2 * ($w + $h)}]]
+}
+close $out
+
+select top cell
+gds write cccii
+quit -noprompt

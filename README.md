@@ -18,28 +18,33 @@ Three second-generation current-controlled conveyors (CCCII) and two MIM capacit
 
 ## Results
 
-The figures come from `signoff run signoff/calmbandpass.toml` (the specification's rows) and `signoff run signoff/blocks.toml` (the project's own rows), run on 2026-12-24 on the schematic with estimated wiring. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and 0 C with high capacitance, and ff at 1.98 V and 70 C with low capacitance. Everything is at N = 15 and Q code 2 unless stated.
+The figures come from `signoff run signoff/calmbandpass.toml` (the specification's rows), run on 2026-12-24 with the core drawn: cccii, cccii_q, cap_c1 and cap_c2 are simulated from their extracted netlists (Magic, capacitance only, with each pocket's junction at the kit's pw2dn value at tt), and idac, bias and vref from their schematics with estimated wiring. The last column is the same benches on the schematic of every cell, with no wiring on the drawn cells (`signoff sim ... --schematic --samples 0`, same day). Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and 0 C with high capacitance, and ff at 1.98 V and 70 C with low capacitance. Everything is at N = 15 and Q code 2 unless stated.
 
-| figure | typical | corners | limit |
-|---|---|---|---|
-| f0 at N = 15 | 9.03 kHz | 8.48 to 9.23 kHz | 6 to 13 kHz |
-| f0 at N = 1 | 0.558 kHz | | |
-| f0 at N = 15 over f0 at N = 1 | 16.18 | 15.71 to 16.18 | 13.5 to 16.5 |
-| Q, code 2 | 2.01 | 1.92 to 2.04 | 1.6 to 2.6 |
-| Q, code 2, 20 mismatch samples | | 1.78 to 2.47 | 1.6 to 2.6 |
-| Q, code 3 | 3.58 | 3.26 to 3.67 | |
-| decay ratio after a step, code 3 | 0.0063 | 0.0048 to 0.0069 | 0.5 at most |
-| gain at f0, transient | 1.86 | 1.80 to 1.86 | 1.6 to 2.6 |
-| rejection at 10 f0 | 26.0 dB | 25.8 to 26.1 dB | 20 dB at least |
-| THD, 0.5 I0 at f0 | 0.84% | 0.80 to 0.94% | 1% at most |
-| dynamic range, 100 Hz to 100 kHz | 33.1 dB | 32.7 to 33.5 dB | 37 dB at least (missed) |
-| supply current, code 3 | 0.384 uA | | 0.41 uA at most |
-| inner - vq after start-up | 0.28 mV | 0.23 to 0.49 mV | 50 mV at most |
-| smallest phase margin of the local loops | 53.0 deg | 51.2 to 54.6 deg | 45 deg at least |
+| figure | typical | corners | limit | schematic, all three corners |
+|---|---|---|---|---|
+| f0 at N = 15 | 8.83 kHz | 8.31 to 9.00 kHz | 6 to 13 kHz | 8.52 to 9.29 kHz |
+| f0 at N = 1 | 0.545 kHz | 0.513 to 0.572 kHz | | 0.527 to 0.591 kHz |
+| f0 at N = 15 over f0 at N = 1 | 16.20 | 15.74 to 16.20 | 13.5 to 16.5 | 15.71 to 16.18 |
+| Q, code 2 | 2.04 | 1.94 to 2.08 | 1.6 to 2.6 | 1.90 to 2.01 |
+| Q, code 2, 20 mismatch samples at tt | | 1.65 to 2.53 | 1.6 to 2.6 | 1.76 to 2.44 |
+| Q, code 3 | 3.68 | 3.33 to 3.79 | | 3.21 to 3.59 |
+| decay ratio after a step, code 3 | 0.0063 | 0.0053 to 0.0069 | 0.5 at most | 0.0055 to 0.0067 |
+| decay ratio, 10 mismatch samples at tt | | 0.0056 to 0.0132 | 0.5 at most | not run |
+| gain at f0, transient | 1.89 | 1.83 to 1.89 | 1.6 to 2.6 | 1.79 to 1.85 |
+| rejection at 10 f0 | 26.2 dB | 25.9 to 26.3 dB | 20 dB at least | 25.6 to 26.0 dB |
+| THD, 0.5 I0 at f0 | 0.86% | 0.82 to 0.97% | 1% at most | 0.77 to 0.93% |
+| dynamic range, 100 Hz to 100 kHz | 33.2 dB | 32.8 to 33.6 dB | 37 dB at least (missed) | 32.6 to 33.4 dB |
+| supply current, code 3 | 0.384 uA | | 0.41 uA at most | 0.384 uA |
+| inner - vq after start-up | 0.29 mV | 0.25 to 0.48 mV | 50 mV at most | 0.23 to 0.49 mV |
+| smallest phase margin of the local loops | 53.3 deg | 51.9 to 54.6 deg | 45 deg at least | 58.5 to 61.7 deg |
+
+The drawn core lowers f0 by 2.8% and raises Q by 3% at tt against the bare schematic, and takes 7 degrees off the follower loops' phase margin. The margin follows the capacitance on each conveyor's node d: the schematic with its earlier 130 fF estimate there gave 53.0 degrees at tt, and the drawn pocket d holds 184 fF (cccii) and 220 fF (cccii_q) of junction besides its wiring. The netlist that sign-off simulates holds the pockets' junctions at their tt value at every corner; `make junction-corners` reruns the benches at ss_cold and ff_hot with each corner's own junction, and f0, f0_ratio and Q move by under 0.2% (`doc/notes/pocket-junctions.md`).
+
+The project's own rows (`signoff run signoff/blocks.toml`: conveyor offsets and Rx, the Q-code ratios, vqx, the DAC, output compliance, overload, code changes, THD at N = 1 and the comparator interface) run on the schematic of every cell; on 2026-12-24 that run ended SIGNOFF OPEN with the rows in `signoff/pending` open and its planted fault caught.
 
 A 10 mV sine on the supply, with no input, gives an output tone 26.1 dB below the output for 0.5 I0 at f0, and 71.9 dB below it at 1 kHz (tt, N = 15, Q code 2). At the two corners the figures are 26.0 to 26.1 dB and 71.4 to 72.3 dB. They come from the ripple testbench (`signoff sim signoff/blocks.toml ripple --corner C --samples 0`, schematic, 2026-12-24), and the specification sets no limit on them. Most of the tone at f0 enters through the bias line bp, as `doc/notes/supply-ripple.md` shows.
 
-Rows that are not met yet, and the parts of the specification that are not built yet (the Verilog-A model, the layouts of cccii, cccii_q, cap_c1 and cap_c2, and their planted faults), are listed with their figures and reasons in `signoff/pending`. The attempts made at each missed row are recorded in `doc/attempts/`. The review of the plan and how each of its findings is covered are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/notes/`. The corner crossings that sign-off leaves out were run once by hand (`make crossings`), and `doc/crossings.md` holds their figures.
+Rows that are not met yet, and the parts of the specification that are not built yet (the Verilog-A model and its planted circuit fault), are listed with their figures and reasons in `signoff/pending`. The attempts made at each missed row are recorded in `doc/attempts/`. The review of the plan and how each of its findings is covered are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/notes/`. The corner crossings that sign-off leaves out were run once by hand (`make crossings`, the specification's benches on the drawn core), and `doc/crossings.md` holds their figures.
 
 ## Cells
 
@@ -55,7 +60,35 @@ One hand-written SPICE subcircuit a file, in `cells/`.
 | cccii_q | cells/cccii_q.spice | conveyor Q, X stage at A x IQ, IQ/I0 from switched units, one Z output |
 | cap_c1, cap_c2 | cells/cap_c1.spice, cells/cap_c2.spice | MIM arrays of 14/14 um units, bottom plate on vss |
 
-The cells carry their estimated wiring and pocket-well capacitance as capacitors that say so. They have not been drawn yet.
+idac, bias, vref and the top cell carry their estimated wiring as capacitors that say so. cccii, cccii_q, cap_c1 and cap_c2 are drawn, and carry none.
+
+## Layout
+
+Each drawn cell is a short Magic Tcl script in `layout/`, which places the kit's devices and wires them; `make layout` writes the GDS into `build/layout`. Each has its own sign-off configuration of kind analog, `signoff/CELL.toml`: DRC in Magic and KLayout, LVS, extraction, and one row on the cell alone from a short testbench on its extracted netlist. Figures from `signoff run signoff/CELL.toml` on 2026-12-24, each ending SIGNOFF PASS:
+
+| cell | script | size | area | extracted capacitance | row on the cell alone |
+|---|---|---|---|---|---|
+| cccii | layout/cccii.tcl | 89.9 x 53.4 um | 4803 um2 | 857 fF | Rx at N = 15: 1.375 to 1.598 MOhm over the three corners (1.450 at tt) |
+| cccii_q | layout/cccii_q.tcl | 83.2 x 67.7 um | 5636 um2 | 1025 fF | Rx at N = 15: 0.927 to 1.075 MOhm (0.976 at tt) |
+| cap_c1 | layout/cap_c1.tcl | 144.0 x 96.0 um | 13824 um2 | 401 fF | C: 8.96 to 11.48 pF (10.18 pF at tt) |
+| cap_c2 | layout/cap_c2.tcl | 144.0 x 96.0 um | 13824 um2 | 424 fF | C: 10.03 to 12.86 pF (11.40 pF at tt) |
+
+The extracted capacitance of a conveyor includes its pockets' junctions at the kit's value. The matching drawn:
+
+- The translinear loop of each conveyor is one row of single fingers (W/L 4/1.5) in pocket d, interleaved finger by finger, with a dummy at each end. In cccii the row holds M1A, M1B, MD2, M4, MR1 and MR2, three fingers each, and every device's centroid lies within a sixth of a finger pitch of the row's centre. MD1 and M3 each have a pocket of their own (m and x), with a dummy finger at each end.
+- The pfet source units (PB, PL, and in cccii_q the switched Q units) stand in one array of W/L 8/4 units inside a ring of dummy units.
+- Each pocket is its own p-well inside a deep n-well at vdd, with its p-tap ring and the deep n-well's n-well ring. The pockets' drawn areas and junctions are in `doc/notes/pocket-junctions.md`.
+- C1 and C2 are arrays of unit MIMs inside a ring of dummy units, drawn alike so that they stand side by side with the same surroundings.
+
+`layout/junctions.py` writes the conveyors' extracted netlists that sign-off simulates: Magic's extraction, with each pocket's plain p-well capacitance replaced by the kit's pw2dn junction for its drawn area and perimeter. `make pictures` draws the pictures below from the GDS through KLayout (`layout/png.py`); they are committed, generated, in `doc/layout/`.
+
+| cccii | cccii_q |
+|---|---|
+| ![cccii](doc/layout/cccii.png) | ![cccii_q](doc/layout/cccii_q.png) |
+| **cap_c1** | **cap_c2** |
+| ![cap_c1](doc/layout/cap_c1.png) | ![cap_c2](doc/layout/cap_c2.png) |
+
+One planted layout fault, `tests/faults/pocket_ring_gap.patch`, leaves a gap in the n-well ring of a pocket in cccii_q; DRC catches it. A planted slip in conveyor 2's schematic, `tests/faults/m4_bulk_on_vss.patch`, is run in `signoff/blocks.toml` through the Q row at N = 1.
 
 ## Pins
 
@@ -94,13 +127,13 @@ Each testbench is a plain ngspice deck in `benches/`. The filter is driven as it
 
 ## Running
 
-You need ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy and pytest, and the sign-off command `signoff`, which runs the testbenches over the corners and mismatch samples and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. At present both configurations end SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+You need ngspice 45, Magic with the SKY130 PDK under `$PDK_ROOT` (sky130A), KLayout's Python module for the pictures, Python 3 with numpy and pytest, and the sign-off command `signoff`, which runs the testbenches over the corners and mismatch samples and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. At present signoff/calmbandpass.toml and signoff/blocks.toml end SIGNOFF OPEN, because the rows in `signoff/pending` are still open, and the four drawn cells' configurations end SIGNOFF PASS.
 
 To run the filter at typical and print its main figures:
 
     make typical
 
-To run the tests, the measurement tests with pytest and then `signoff run` on each configuration in `signoff/`:
+To run the tests, the measurement tests with pytest, the layouts, and then `signoff run` on each configuration in `signoff/`:
 
     make test
 
