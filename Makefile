@@ -18,7 +18,8 @@ test: pytest layout signoff
 
 # draw each cell from its Magic script into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+# conveyor_procs.tcl holds the drawing steps that both conveyors source, and cap_c1 sources cap_c2
+LAYOUTS := $(filter-out conveyor_procs,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 POCKET_CELLS := cccii cccii_q
 layout: $(LAYOUTS:%=build/layout/%.gds) $(POCKET_CELLS:%=build/junction/%.spice)
 
@@ -27,6 +28,9 @@ build/layout/%.gds: layout/%.tcl
 	@echo "== magic layout/$*.tcl"
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
 	@test -s $@ || (cat build/layout/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1)
+
+build/layout/cccii.gds build/layout/cccii_q.gds: layout/conveyor_procs.tcl
+build/layout/cap_c1.gds: layout/cap_c2.tcl
 
 # extract a pocket cell plainly, then put its pocket junctions at the PDK's value
 build/junction/%.spice: build/layout/%.gds layout/junctions.py
