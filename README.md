@@ -124,6 +124,8 @@ Each testbench is a plain ngspice deck in `benches/`. The filter is driven as it
 | code_change | transient through two code changes | settling times and gains |
 | ripple | AC, 10 mV on the supply at f0 and 1 kHz | reject_f0_db, reject_1k_db |
 | comparator | transient, 0.5 I0 at f0 and no input, into a mirror-and-inverter decision stage with a 4 nA threshold | edges_signal, edges_quiet |
+| cccii_rx, cccii_q_rx | DC sweep of X about Y on the drawn conveyor alone, at N = 15 (signoff/cccii.toml, signoff/cccii_q.toml) | rx_mohm |
+| cap_c1, cap_c2 | AC at 10 kHz on the drawn capacitor alone (signoff/cap_c1.toml, signoff/cap_c2.toml) | c_pf |
 
 ## Running
 
