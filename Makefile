@@ -39,21 +39,22 @@ build/junction/%.spice: build/layout/%.gds layout/junctions.py
 	signoff extract -D pockets= signoff/$*.toml $*
 	$(PYTHON) layout/junctions.py $* build/extracted/$*.spice build/layout/$*.pockets $@
 
-# the locked rows' benches at ss_cold and ff_hot with the pocket junctions at those corners'
+# the locked rows' benches (but noise) at ss_cold and ff_hot with the pocket junctions at those corners'
 # values, standing in where signoff takes one extracted netlist for every corner
 JUNCTION_BENCHES := ac step thd supply tone stability
 junction-corners: layout
-	@for process in ss ff; do \
+	@for pair in ss:ss_cold ff:ff_hot; do \
+	  process=$${pair%%:*}; corner=$${pair#*:}; \
 	  mkdir -p build/junction/$$process; \
 	  for cell in $(POCKET_CELLS); do \
 	    $(PYTHON) layout/junctions.py $$cell build/extracted/$$cell.spice build/layout/$$cell.pockets \
 	      build/junction/$$process/$$cell.spice $$process || exit 1; \
 	  done; \
+	  signoff sim signoff/calmbandpass.toml $(JUNCTION_BENCHES) --corner $$corner --samples 0 \
+	    -D junctions=build/junction/$$process --out build/junction/$$process/sim \
+	    > build/junction/$$process/sim.txt || { cat build/junction/$$process/sim.txt; exit 1; }; \
+	  cat build/junction/$$process/sim.txt; \
 	done
-	signoff sim signoff/calmbandpass.toml $(JUNCTION_BENCHES) --corner ss_cold --samples 0 \
-	  -D junctions=build/junction/ss --out build/junction/ss/sim | tee build/junction/ss/sim.txt
-	signoff sim signoff/calmbandpass.toml $(JUNCTION_BENCHES) --corner ff_hot --samples 0 \
-	  -D junctions=build/junction/ff --out build/junction/ff/sim | tee build/junction/ff/sim.txt
 
 # draw a picture of each cell for the datasheet, committed in doc/layout
 pictures: $(LAYOUTS:%=doc/layout/%.png)
@@ -73,22 +74,20 @@ signoff:
 
 # run the corners that sign-off leaves out, once by hand
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ss_cap_low ff_cap_high
-CROSSING_BENCHES := ac tone thd noise supply step stability
 BLOCK_BENCHES := conveyor_dc vref compliance dac_codes ac overload ripple code_change thd comparator
 crossings: $(CROSSINGS:%=build/crossings/out/%.txt)
 
 # one crossing: the locked rows' benches on the drawn core, the project's rows on the schematic
 build/crossings/out/%.txt: layout
 	@mkdir -p build/crossings/out
-	$(PYTHON) crossings/blocks.py > build/crossings/blocks.$*.toml
 	@rm -f $@.part
-	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/calmbandpass.toml $$bench --corner $* --samples 0 -j 1 --out build/crossings/$*.$$bench \
-	    | grep -E "^$$bench $*:|^row" >> $@.part || exit 1; \
+	@for bench in $(BENCHES); do \
+	  signoff sim crossings/calmbandpass.toml $$bench --corner $* --samples 0 -j 1 --out build/crossings/$*/spec.$$bench \
+	    | grep -E "^$$bench $*[ :]|^row" >> $@.part || exit 1; \
 	done
 	@for bench in $(BLOCK_BENCHES); do \
-	  signoff sim build/crossings/blocks.$*.toml $$bench --corner $* --samples 0 -j 1 --out build/crossings/$*.$$bench \
-	    | grep -E "^$$bench $*:|^row" >> $@.part || exit 1; \
+	  signoff sim crossings/blocks.toml $$bench --corner $* --samples 0 -j 1 --out build/crossings/$*/blocks.$$bench \
+	    | grep -E "^$$bench $*[ :]|^row" >> $@.part || exit 1; \
 	done
 	@mv $@.part $@
 	@cat $@

@@ -29,23 +29,7 @@ sources_to_ring M1S
 
 # place the source units, 4 x 8 sites with the units in rows 1 and 2
 set array_y [expr {[lindex $dnw_d 3] + 4.5 + 0.3}]
-set plan {pb pl pb pb pl pb}
-for {set r 0} {$r < 4} {incr r} {
-    for {set c 0} {$c < 8} {incr c} {
-        set name U${r}_$c
-        set ux [expr {$c * 5.43}]
-        set uy [expr {$array_y + $r * 9.31}]
-        if {$r == 0 || $r == 3 || $c == 0 || $c == 7} {
-            mos $name pfet 8 4 1 $ux $uy 1 viadrn 0 viagate 0
-            sources_to_ring $name {0 1}
-            gates_to_ring $name
-        } else {
-            mos $name pfet 8 4 1 $ux $uy 1
-            sources_to_ring $name
-            set net($name) [lindex $plan [expr {$c - 1}]]
-        }
-    }
-}
+source_array $array_y 4 8 [lrepeat 2 {pb pl pb pb pl pb}]
 set array_x2 [right U0_7]
 set array_y2 [top U3_7]
 
@@ -110,28 +94,7 @@ set yz2 [expr {$yf + 1.4}]
 set yx [expr {$yf + 2.1}]
 set ymt [expr {$yf + 2.8}]
 set loop_track [dict create f $yf z1 $yz1 z2 $yz2 x $yx m $ymt]
-set x_gates {}
-foreach name $row {
-    lassign [dict get $loop_nets [lindex [split $name _] 0]] drain gate
-    set xd [sx $name 0]
-    if {$gate eq $drain} {
-        drain_bar $name $xd [sx $name 1]
-        gate_bar $name [expr {[sx $name 1] + 0.115}]
-        vwire m1 [sx $name 1] [d $name gy] [drain_y $name] 0.23
-    }
-    vwire m1 $xd [expr {[drain_end $name] - 0.3}] [dict get $loop_track $drain] 0.23
-    via1 $xd [dict get $loop_track $drain]
-    lappend drains($drain) $xd
-    if {$gate eq "x"} {
-        via1 [gx $name 0] [d $name gy]
-        lappend x_gates [gx $name 0]
-    } elseif {$gate eq "y"} {
-        vwire m1 [gx $name 0] [d $name gy] -0.9 0.23
-        set last_y_gate [gx $name 0]
-    }
-}
-hwire m2 [lindex $x_gates 0] [lindex $x_gates end] [d DL gy] 0.3
-hwire m1 -0.5 $last_y_gate -0.9 0.3
+wire_loop_row $row $loop_nets $loop_track
 
 # join the fingers of MD1 and M3, each MD1 finger strapped as a diode
 foreach name {MD1_1 MD1_2 MD1_3} {

@@ -14,19 +14,9 @@ set row_order {M1A M1B MD2 M4 MR1 MD2 M1B M4 MR1 M1A M4 MR1 M1A MD2 M1B}
 set row_nets {M1A {f y} M1B {f y} MD2 {m m} M4 {x x} MR1 {z x}}
 
 # place the fingers between two dummies
-set x $g
-dummy DL $x $g
-set x [right DL]
-set row {}
-foreach device $row_order {
-    set name ${device}_[incr finger_count($device)]
-    mos $name nfet 4 1.5 1 $x $g 0
-    sources_to_ring $name
-    lappend row $name
-    set x [right $name]
-}
-dummy DR $x $g
-set x [right DR]
+set placed {}
+set x [finger_row $g $g [list DL {*}$row_order DR]]
+set row $placed
 
 # drain tracks above the row, one per net
 set yf [expr {[top DL] + 0.66}]
@@ -35,35 +25,8 @@ set yx [expr {$yf + 1.4}]
 set ym [expr {$yf + 2.1}]
 set drain_track [dict create f $yf z $yz x $yx m $ym]
 
-# wire each finger
-# Diodes are strapped over their source stripe, x gates are joined in metal2 along the gate row,
-# and y gates drop to the lane under the pocket. Risers start inside the drain stripe because
-# its metal1 stops at the diffusion edge.
-set x_gates {}
-foreach name $row {
-    lassign [dict get $row_nets [lindex [split $name _] 0]] drain gate
-    set xd [sx $name 0]
-    if {$gate eq $drain} {
-        drain_bar $name $xd [sx $name 1]
-        gate_bar $name [expr {[sx $name 1] + 0.115}]
-        vwire m1 [sx $name 1] [d $name gy] [drain_y $name] 0.23
-    }
-    vwire m1 $xd [expr {[drain_end $name] - 0.3}] [dict get $drain_track $drain] 0.23
-    via1 $xd [dict get $drain_track $drain]
-    if {![info exists first_drain($drain)]} {set first_drain($drain) $xd}
-    switch $gate {
-        x {
-            via1 [gx $name 0] [d $name gy]
-            lappend x_gates [gx $name 0]
-        }
-        y {
-            vwire m1 [gx $name 0] [d $name gy] -0.9 0.23
-            set last_y_gate [gx $name 0]
-        }
-    }
-}
-hwire m2 [lindex $x_gates 0] [lindex $x_gates end] [d [lindex $row 0] gy] 0.3
-hwire m1 -0.5 $last_y_gate -0.9 0.3
+# wire each finger to its drain track, its diode strap and its gate line
+wire_loop_row $row $row_nets $drain_track
 
 # XCB beside the row; its ring stays clear of the dummy's because the two differ in height
 mos XCB nfet 10 10 1 [expr {$x + 0.6}] $g 1 viadrn 0
@@ -102,22 +65,7 @@ set plan {
     {pb pb pl1 pl0 pl1 pb pb}
     {pb pl pb1 pb0 pb1 pl pb}
 }
-for {set r 0} {$r < 5} {incr r} {
-    for {set c 0} {$c < 9} {incr c} {
-        set name U${r}_$c
-        set ux [expr {$c * 5.43}]
-        set uy [expr {$array_y + $r * 9.31}]
-        if {$r == 0 || $r == 4 || $c == 0 || $c == 8} {
-            mos $name pfet 8 4 1 $ux $uy 1 viadrn 0 viagate 0
-            sources_to_ring $name {0 1}
-            gates_to_ring $name
-        } else {
-            mos $name pfet 8 4 1 $ux $uy 1
-            sources_to_ring $name
-            set net($name) [lindex $plan [expr {$r - 1}] [expr {$c - 1}]]
-        }
-    }
-}
+source_array $array_y 5 9 $plan
 set array_x2 [right U0_8]
 set array_y2 [top U4_8]
 
@@ -205,10 +153,10 @@ set xf [sx PBC 0]
 set xb [expr {$xm - 1.5}]
 set xz [expr {[lindex $dnw_x 0] + 0.4}]
 set xx [expr {[left M3] + 3.12}]
-hwire m2 $first_drain(f) [d M1S cx] $yf 0.3
-hwire m2 $first_drain(z) $xz $yz 0.3
-hwire m2 $first_drain(x) $xx $yx 0.3
-hwire m2 $first_drain(m) [right MD1] $ym 0.3
+hwire m2 [lindex $drains(f) 0] [d M1S cx] $yf 0.3
+hwire m2 [lindex $drains(z) 0] $xz $yz 0.3
+hwire m2 [lindex $drains(x) 0] $xx $yx 0.3
+hwire m2 [lindex $drains(m) 0] [right MD1] $ym 0.3
 
 # f: M1S gate, PBC drain and the top plate of XCF
 vwire m1 [d M1S cx] [d M1S gy] $yf 0.23

@@ -167,3 +167,57 @@ proc finger_row {x y devices} {
     }
     return $x
 }
+
+# place the pfet source units (w 8 l 4) in an array of rows x cols sites from y, the outer
+# sites dummies with gate and stripes on the ring; plan gives the drain net of each inner
+# site, a list a row. A site's name is U<row>_<column>, and its net goes in net().
+proc source_array {y rows cols plan} {
+    global net
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set name U${r}_$c
+            set ux [expr {$c * 5.43}]
+            set uy [expr {$y + $r * 9.31}]
+            if {$r == 0 || $r == $rows - 1 || $c == 0 || $c == $cols - 1} {
+                mos $name pfet 8 4 1 $ux $uy 1 viadrn 0 viagate 0
+                sources_to_ring $name {0 1}
+                gates_to_ring $name
+            } else {
+                mos $name pfet 8 4 1 $ux $uy 1
+                sources_to_ring $name
+                set net($name) [lindex $plan [expr {$r - 1}] [expr {$c - 1}]]
+            }
+        }
+    }
+}
+
+# wire the fingers of a loop row: each drain up to its net's track (a dict of net and
+# height), diodes strapped over their source stripe, x gates joined in metal2 along the
+# gate row, and y gates down to the lane under the pocket. nets gives each device's drain
+# and gate. Risers start inside the drain stripe because its metal1 stops at the
+# diffusion edge. The x of each drain riser goes in drains(net), in row order.
+proc wire_loop_row {row nets tracks} {
+    global drains
+    set x_gates {}
+    foreach name $row {
+        lassign [dict get $nets [lindex [split $name _] 0]] drain gate
+        set xd [sx $name 0]
+        if {$gate eq $drain} {
+            drain_bar $name $xd [sx $name 1]
+            gate_bar $name [expr {[sx $name 1] + 0.115}]
+            vwire m1 [sx $name 1] [d $name gy] [drain_y $name] 0.23
+        }
+        vwire m1 $xd [expr {[drain_end $name] - 0.3}] [dict get $tracks $drain] 0.23
+        via1 $xd [dict get $tracks $drain]
+        lappend drains($drain) $xd
+        if {$gate eq "x"} {
+            via1 [gx $name 0] [d $name gy]
+            lappend x_gates [gx $name 0]
+        } elseif {$gate eq "y"} {
+            vwire m1 [gx $name 0] [d $name gy] -0.9 0.23
+            set last_y_gate [gx $name 0]
+        }
+    }
+    hwire m2 [lindex $x_gates 0] [lindex $x_gates end] [d [lindex $row 0] gy] 0.3
+    hwire m1 -0.5 $last_y_gate -0.9 0.3
+}

@@ -46,7 +46,10 @@ def read_pockets(path):
         fields = line.split()
         if len(fields) != 3:
             sys.exit(f"{path}:{number}: expected 'net area perimeter', got {line!r}")
-        net, area, perimeter = fields[0], float(fields[1]), float(fields[2])
+        try:
+            net, area, perimeter = fields[0], float(fields[1]), float(fields[2])
+        except ValueError:
+            sys.exit(f"{path}:{number}: area and perimeter must be numbers, got {line!r}")
         if area <= 0 or perimeter <= 0:
             sys.exit(f"{path}:{number}: area and perimeter must be positive")
         pockets.append((net, area, perimeter))
@@ -56,13 +59,13 @@ def read_pockets(path):
 
 
 def value(text):
-    """A SPICE number with an optional scale suffix."""
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise ValueError(text)
-    suffix = match.group(2).lower()
-    return float(match.group(1)) * scales.get(suffix[:1], 1.0)
+    """A SPICE number, plain or with one scale suffix; anything else is refused."""
+    scales = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+              "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if not match or match.group(2).lower() not in scales:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * scales[match.group(2).lower()]
 
 
 def main(cell, extracted, pockets_path, output, process="tt"):
@@ -79,9 +82,13 @@ def main(cell, extracted, pockets_path, output, process="tt"):
         for i, line in enumerate(lines):
             fields = line.split()
             if len(fields) == 4 and fields[0].upper().startswith("C") and set(fields[1:3]) == {net, "vdd"}:
-                remainder = value(fields[3]) - magic_f
+                try:
+                    held = value(fields[3])
+                except ValueError as error:
+                    sys.exit(f"{extracted}:{i + 1}: {error}")
+                remainder = held - magic_f
                 if remainder < -1e-18:
-                    sys.exit(f"{extracted}: {net} to vdd holds {value(fields[3]):.4g} F, less than the "
+                    sys.exit(f"{extracted}: {net} to vdd holds {held:.4g} F, less than the "
                              f"{magic_f:.4g} F of its pocket")
                 lines[i] = f"{fields[0]} {fields[1]} {fields[2]} {max(remainder, 0.0):.6g}"
                 found = True

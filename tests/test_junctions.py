@@ -53,25 +53,41 @@ def test_rewrite(tmp_path):
     assert lines[-1].lower().startswith(".ends")
 
 
-def test_pocket_without_capacitor_fails(tmp_path):
+@pytest.mark.parametrize("pocket", [
+    "m 50 30\n",       # no capacitor from m to vdd in the netlist
+    "d 2000 200\n",    # d to vdd holds less than the pocket's 240 fF
+])
+def test_pocket_that_does_not_fit_fails(tmp_path, pocket):
     extracted = tmp_path / "cell.spice"
     extracted.write_text(NETLIST)
     pockets = tmp_path / "cell.pockets"
-    pockets.write_text("m 50 30\n")
+    pockets.write_text(pocket)
     with pytest.raises(SystemExit):
         junctions.main("cell", str(extracted), str(pockets), str(tmp_path / "out.spice"))
 
 
-def test_capacitor_smaller_than_pocket_fails(tmp_path):
+def test_garbled_capacitor_fails(tmp_path):
     extracted = tmp_path / "cell.spice"
-    extracted.write_text(NETLIST)
+    extracted.write_text(NETLIST.replace("C0 d vdd 120f", "C0 d vdd 120fF"))
     pockets = tmp_path / "cell.pockets"
-    pockets.write_text("d 2000 200\n")
+    pockets.write_text("d 500 100\n")
     with pytest.raises(SystemExit):
         junctions.main("cell", str(extracted), str(pockets), str(tmp_path / "out.spice"))
 
 
-@pytest.mark.parametrize("text", ["d 500\n", "d -5 100\n", "", "# only a comment\n"])
+@pytest.mark.parametrize("text, number", [
+    ("1.5e-14", 1.5e-14), ("120f", 1.2e-13), ("300a", 3e-16), ("2Meg", 2e6), (".5p", 5e-13)])
+def test_spice_numbers(text, number):
+    assert junctions.value(text) == pytest.approx(number)
+
+
+@pytest.mark.parametrize("text", ["120fF", "1.5x", "f", "1e", ""])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(ValueError):
+        junctions.value(text)
+
+
+@pytest.mark.parametrize("text", ["d 500\n", "d -5 100\n", "d 5o0 100\n", "", "# only a comment\n"])
 def test_garbled_pockets_fail(tmp_path, text):
     pockets = tmp_path / "cell.pockets"
     pockets.write_text(text)
