@@ -164,6 +164,12 @@ Review of the first circuit
 The landed cells were run at tt as a new user would run them, and each case
 below was found that way. The fixes ease no limit.
 
+The figures in the last two columns come from the sign-off runs of 2026-12-24:
+``signoff run signoff/blocks.toml`` on the schematic of every cell, and
+``signoff run signoff/calmbandpass.toml`` with the core drawn and extracted.
+The ripple figures come from the ripple testbench's run named in the note on
+supply ripple.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 27

@@ -10,7 +10,7 @@ The sign-off corners pair slow transistors with cold, low supply and high capaci
 | ss_cap_low | ss | 1.62 V | 0 C | low |
 | ff_cap_high | ff | 1.98 V | 70 C | high |
 
-`make crossings` runs every testbench once at each crossing through `signoff sim`, without mismatch: the specification's benches from `crossings/calmbandpass.toml` on the drawn core (cccii, cccii_q, cap_c1 and cap_c2 extracted, with the pocket junctions at their tt value; idac, bias and vref as schematics), and the project's benches from `signoff/blocks.toml`, with the crossings' corners put in by `crossings/blocks.py`, on the schematic of every cell. The figures below are from that run on 2026-12-24 (7 minutes on 5 processes). N = 15 and Q code 2 unless stated; a star marks a missed row.
+`make crossings` runs every testbench once at each crossing through `signoff sim`, without mismatch. `crossings/calmbandpass.toml` and `crossings/blocks.toml` are signoff/calmbandpass.toml and signoff/blocks.toml with the crossings of `crossings/corners.toml` added, so the specification's benches run on the drawn core (cccii, cccii_q, cap_c1 and cap_c2 extracted, with the pocket junctions at their tt value; idac, bias and vref as schematics), and the project's benches on the schematic of every cell. The figures below are from that run on 2026-12-24 (5 minutes on 5 processes). N = 15 and Q code 2 unless stated; a star marks a missed row.
 
 ## The specification's rows, drawn core
 
@@ -62,7 +62,7 @@ The mismatch rows (the offsets and the Q-code ratios) are judged at the crossing
 
 ## What misses, and why
 
-- **thd at ss_cap_low, 1.01%.** Slow transistors with low capacitance give the highest f0 against the transistors' speed. The output's second harmonic is 0.73% and its third 0.70%. On the schematic with the conveyors' wiring and pocket estimates, in the earlier crossings run of 2026-12-24, this crossing gave 0.98% at 10.61 kHz. Scratch runs at this crossing, with netlists edited outside the project: taking every pocket junction out of the conveyors' netlists gave 0.99% (pocket d alone: 1.01%), so the drawn pockets cost about 0.03%; shifting vqx by 2.91 mV either way with a source in series raised the second harmonic to 1.27% and 1.39%, so the vqx offset here is not what leaves it. The third harmonic (0.68 to 0.72% at every corner) belongs to the class-AB X stage at 0.5 I0 in and Q = 2. It is listed in signoff/pending, and the X stages' redesign for dynamic range is where it goes next.
+- **thd at ss_cap_low, 1.01%.** Slow transistors with low capacitance give the highest f0 against the transistors' speed. The output's second harmonic is 0.73% and its third 0.70%. Cause and the runs that traced it are in the note on THD at the highest f0; it is listed in signoff/pending.
 - **dynamic_range**, **vqx_offset**, **out_compliance**, **thd_n1** and **code_settle_down** miss as they do at the sign-off corners or as listed in signoff/pending, each with its attempts or its cause.
 - Everything else meets its row at every crossing. The follower loops have the least margin with fast or slow transistors at 1.62 V and low capacitance (50.6 degrees), and f0 spans 7.01 to 10.39 kHz.
 

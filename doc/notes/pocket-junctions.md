@@ -5,7 +5,7 @@ Each conveyor keeps its loop devices in p-well pockets inside deep n-wells at vd
 ## What Magic extracts and what the kit gives
 Magic extracts a pocket's p-well to deep n-well junction as a plain capacitor to vdd of 120 aF/um2 of p-well area, with no perimeter term and no bias. The kit's pw2dn diode model gives about three times more. signoff takes an extracted netlist of the project's own (`extracted = "path"`) as long as it matches the schematic and keeps Magic's capacitance, but it refuses a diode that the schematic does not have and a value written as an expression. So layout/junctions.py takes Magic's area term off each pocket's capacitor to vdd and adds a plain capacitor at the kit's value. It computes that value from the drawn area and perimeter, which each layout script writes beside its GDS, with each pocket reverse biased from vdd to its level in the filter's operating point at N = 15 (d near 0.14 V, m and x near vq, 0.50 V).
 
-The formula was checked against the kit's own model: an ngspice AC run of `sky130_fd_pr__model__parasitic__diode_pw2dn` with the area and perimeter of cccii_q's pocket d, at 1.66 V of reverse bias, gave 219.9 fF at tt, 260.0 fF at ss and 179.8 fF at ff, all at 1.8 V. The script gives 219.9 fF at tt. Its ss and ff values below differ from that run because they use each sign-off corner's own supply.
+The formula was checked against the kit's own model: a scratch ngspice AC run (not kept in the project) of `sky130_fd_pr__model__parasitic__diode_pw2dn` with the area and perimeter of cccii_q's pocket d, at 1.66 V of reverse bias, gave 219.9 fF at tt, 260.0 fF at ss and 179.8 fF at ff, all at 1.8 V. The script gives 219.9 fF at tt. Its first version left the kit's tt perimeter multiplier (0.963) out and gave 221.4 fF, 0.7% high; this check found it, and the multipliers of every corner are now written out in the script. Its ss and ff values below differ from that run because they use each sign-off corner's own supply.
 
 | cell | pocket | drawn area | perimeter | Magic | kit at tt | kit at ss, 1.62 V | kit at ff, 1.98 V | estimate |
 |---|---|---|---|---|---|---|---|---|
