@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac tone thd noise supply step stability
 
-.PHONY: typical test pytest layout pictures signoff crossings junction-corners lock pending clean
+.PHONY: typical test pytest layout pictures signoff crossings junction-corners table lock pending clean
 
 # run the filter at the typical corner and print its main figures
 typical:
@@ -91,6 +91,10 @@ build/crossings/out/%.txt: layout
 	done
 	@mv $@.part $@
 	@cat $@
+
+# run the model at every code and corner, and check it against the transistors at six codes
+table: layout
+	$(PYTHON) -m model.table
 
 # copy the locked limits from the shared folder beside the checkout
 lock:
