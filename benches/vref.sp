@@ -2,6 +2,7 @@ internal level, buffer offset and impedance
 .param vdd=1.8
 .param n_code=15
 .param f_probe={9k*n_code/15}
+.csparam f_probe={f_probe}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/idac.spice
 .include ../cells/bias.spice
@@ -38,12 +39,22 @@ op
 let offset_mv = 1000*(v(vqx)-v(vq))
 print offset_mv
 
-* impedance at the nominal f0, against RxQ
-ac lin 1 {f_probe} {f_probe}
+* impedance at the nominal f0, against RxQ, one source at a time
+* The frequency comes through .csparam, because braces are not evaluated in .control.
+alter vdrive acmag=0
+ac lin 1 $&f_probe $&f_probe
+let f_run = real(frequency)
+if f_run < 1
+  echo "vref: AC ran at 0 Hz"
+  quit 1
+end
 let z_vqx = mag(v(vqx))
+alter vdrive acmag=1
+alter iprobe acmag=0
+ac lin 1 $&f_probe $&f_probe
 let rxq = mag(1/i(vdrive))
-let z_kohm = z_vqx/1000
-let theta_pct = 100*z_vqx/rxq
+let z_kohm = ac1.z_vqx/1000
+let theta_pct = 100*ac1.z_vqx/rxq
 print z_kohm theta_pct
 .endc
 .end

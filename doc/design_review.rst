@@ -86,7 +86,7 @@ Second round
        acts as excess phase and makes code 3 oscillate.
      - serious
      - Separate quiet vq and buffered vqx.
-     - ``vref.theta_pct`` (1.2% at tt), ``step.decay_ratio`` at code 3.
+     - ``vref.theta_pct`` (5.8% at tt), ``step.decay_ratio`` at code 3.
    * - R9
      - Node d is not bootstrapped, so a heavy d slows the follower and adds
        excess phase.

@@ -139,9 +139,9 @@ def ac_deck(name, header, cells, top, n_code, q_code, models="", osdi=(), sweep=
     """Return an AC testbench of the top cell in TOP through the filter's own fixture."""
     points, start, stop = sweep
     return DECK.format(
-        title=name, header=header, cells=cells, top=top, fixture=FIXTURE_FILE.resolve(),
-        models=models, n_code=n_code, q_code=q_code, name=name,
-        osdi="\n".join(f"pre_osdi {path}" for path in osdi),
+        title=name, header=Path(header).resolve(), cells=Path(cells).resolve(), top=Path(top).resolve(),
+        fixture=FIXTURE_FILE.resolve(), models=models, n_code=n_code, q_code=q_code, name=name,
+        osdi="\n".join(f"pre_osdi {Path(path).resolve()}" for path in osdi),
         points=points, start=f"{start:g}", stop=f"{stop:g}",
     )
 

@@ -39,7 +39,7 @@ The sign-off corners pair slow transistors with cold, low supply and high capaci
 | rx_tuning | 13.5 to 16.5 | 15.79 | 16.48 | 15.74 | 16.43 | 15.72 |
 | Q-code conductance ratios, codes 0 to 3 | 1, 1.25, 1.5, 1.75, each within 5% | 1.010, 1.250, 1.486, 1.719 | 1.007, 1.247, 1.483, 1.716 | 1.009, 1.249, 1.486, 1.720 | 1.008, 1.246, 1.481, 1.713 | 1.008, 1.249, 1.486, 1.720 |
 | vqx_offset | -1 to 1 mV | -0.19 mV | -1.33 mV * | 1.20 mV * | -2.91 mV * | 3.93 mV * |
-| vqx_impedance | 10% at most | 1.16% | 1.64% | 1.24% | 1.89% | 1.07% |
+| vqx_impedance | 10% at most | 5.79% | 6.06% | 6.35% | 5.51% | 6.29% |
 | out_compliance | 5% at most | 4.21% | 4.87% | 4.19% | 4.89% | 5.63% * |
 | dac_codes | 10% at most | 0.86% | 0.67% | 1.07% | 0.65% | 1.45% |
 | dac_leak | 20 pA at most | 4.4 pA | 3.3 pA | 6.0 pA | 3.3 pA | 7.6 pA |
@@ -57,6 +57,8 @@ The sign-off corners pair slow transistors with cold, low supply and high capaci
 | comparator decisions with no input | 0 | 0 | 0 | 0 | 0 | 0 |
 | ripple at f0, no limit | | 26.5 dB | 25.7 dB | 26.1 dB | 25.1 dB | 27.1 dB |
 | ripple at 1 kHz, no limit | | 69.2 dB | 73.2 dB | 71.8 dB | 73.7 dB | 70.0 dB |
+
+The vqx_impedance figures are from a rerun of the vref testbench alone at each crossing (`signoff sim crossings/blocks.toml vref --corner C`, 2026-12-24), after its AC analysis was found to run at 0 Hz and was corrected. The first run had given 1.07 to 1.89%.
 
 The mismatch rows (the offsets and the Q-code ratios) are judged at the crossings on their nominal figure only, as the run has no samples; the Q-code ratios meet their rows there.
 
