@@ -3,9 +3,9 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac tone thd noise supply step stability
+BENCHES := ac tone thd noise supply step stability model
 
-.PHONY: typical test pytest layout pictures signoff crossings junction-corners table lock pending clean
+.PHONY: typical test pytest layout pictures signoff crossings junction-corners table plots behaviour lock pending clean
 
 # run the filter at the typical corner and print its main figures
 typical:
@@ -78,16 +78,19 @@ BLOCK_BENCHES := conveyor_dc vref compliance dac_codes ac overload ripple code_c
 crossings: $(CROSSINGS:%=build/crossings/out/%.txt)
 
 # one crossing: the locked rows' benches on the drawn core, the project's rows on the schematic
+# signoff sim exits nonzero when a row misses, which a crossing may, so a run fails here only
+# when its bench prints no figures or prints a failure
 build/crossings/out/%.txt: layout
 	@mkdir -p build/crossings/out
 	@rm -f $@.part
-	@for bench in $(BENCHES); do \
-	  signoff sim crossings/calmbandpass.toml $$bench --corner $* --samples 0 -j 1 --out build/crossings/$*/spec.$$bench \
-	    | grep -E "^$$bench $*[ :]|^row" >> $@.part || exit 1; \
-	done
-	@for bench in $(BLOCK_BENCHES); do \
-	  signoff sim crossings/blocks.toml $$bench --corner $* --samples 0 -j 1 --out build/crossings/$*/blocks.$$bench \
-	    | grep -E "^$$bench $*[ :]|^row" >> $@.part || exit 1; \
+	@for run in $(BENCHES:%=calmbandpass:%) $(BLOCK_BENCHES:%=blocks:%); do \
+	  config=$${run%%:*}; bench=$${run#*:}; log=build/crossings/$*/$$config.$$bench.txt; \
+	  mkdir -p build/crossings/$*; \
+	  signoff sim crossings/$$config.toml $$bench --corner $* --samples 0 -j 1 --out build/crossings/$*/$$config.$$bench \
+	    > $$log 2>&1; \
+	  grep -qE "^$$bench $*[ :].*=" $$log || { cat $$log; echo "no figures from $$bench at $*"; exit 1; }; \
+	  if grep -E "^$$bench $*[ :]" $$log | grep -qv "="; then cat $$log; echo "$$bench failed at $*"; exit 1; fi; \
+	  grep -E "^$$bench $*[ :]|^row" $$log >> $@.part; \
 	done
 	@mv $@.part $@
 	@cat $@
@@ -95,6 +98,33 @@ build/crossings/out/%.txt: layout
 # run the model at every code and corner, and check it against the transistors at six codes
 table: layout
 	$(PYTHON) -m model.table
+
+# draw the datasheet curves at tt from simulations, committed in doc/plots
+plots: layout
+	$(PYTHON) plots/curves.py
+
+# run the testbenches behind the datasheet's behaviour section on the drawn core, once by hand
+BEHAVIOUR_CORNERS := tt_cold tt tt_hot
+BEHAVIOUR_BENCHES := ac iref_tracking switch_on
+BURST_LEVEL := 5
+behaviour: layout
+	@mkdir -p build/datasheet
+	@rm -f build/datasheet/out.txt build/datasheet/out.txt.part
+	@for corner in $(BEHAVIOUR_CORNERS); do \
+	  for bench in $(BEHAVIOUR_BENCHES) overload; do \
+	    at=; test $$bench = overload && at="--at overload_level=$(BURST_LEVEL)"; \
+	    run=build/datasheet/$$corner.$$bench; \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim datasheet/calmbandpass.toml $$bench --corner $$corner --samples 0 -j 1 $$at --out $$run \
+	      > $$run.txt 2>&1 || { cat $$run.txt; exit 1; }; \
+	    grep -E "^$$bench $$corner[ :]" $$run.txt | grep -v ": the " >> build/datasheet/out.txt.part \
+	      || { cat $$run.txt; echo "no figures from $$bench at $$corner"; exit 1; }; \
+	  done; \
+	done
+	$(PYTHON) datasheet/tempco.py build/datasheet/out.txt.part > build/datasheet/tempco.txt
+	@cat build/datasheet/tempco.txt >> build/datasheet/out.txt.part
+	@mv build/datasheet/out.txt.part build/datasheet/out.txt
+	@cat build/datasheet/out.txt
 
 # copy the locked limits from the shared folder beside the checkout
 lock:

@@ -3,6 +3,7 @@ calmbandpass overload recovery
 .param n_code=15 q_code=2
 .param i0={n_code*0.625n}
 .param f_signal=9k overload_periods=18 t_overload=500u
+.param overload_level=10
 .param t_release={t_overload + overload_periods/f_signal}
 .csparam t_overload={t_overload}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -12,8 +13,8 @@ calmbandpass overload recovery
 xcode n0 n1 n2 n3 q0 q1 supply code_word n_code={n_code} q_code={q_code}
 isignal vmid signal dc 0 ac 1
 
-* Switch the amplitude from 10 I0 to 0.1 I0 at a zero crossing.
-boverload vmid signal i = time < t_overload ? 0 : (time < t_release ? 10 : 0.1) * i0 * sin(2*pi*f_signal*(time - t_overload))
+* Switch the amplitude from overload_level x I0 to 0.1 I0 at a zero crossing.
+boverload vmid signal i = time < t_overload ? 0 : (time < t_release ? {overload_level} : 0.1) * i0 * sin(2*pi*f_signal*(time - t_overload))
 .option noinit
 
 .control

@@ -201,6 +201,104 @@ def stability(folder):
     return figures
 
 
+IREF_STEPS_NA = (5, 10, 15)
+UNIT_CURRENT = 0.625e-9
+COMPARATOR_THRESHOLD = 4e-9
+QUIET_HOLD = 1e-3
+IDLE_WINDOW = 0.5
+IDLE_DRIFT = 0.05
+
+
+def iref_tracking(folder):
+    centres = []
+    for iref in IREF_STEPS_NA:
+        table = read_table(folder / f"ac_iref_{iref}.dat")
+        try:
+            centres.append(response.centre_and_q(table.scale, table[OUTPUT])[0])
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}: {error}") from None
+
+    # A pass that missed its reference current repeats its neighbour's f0.
+    if not all(low < high for low, high in zip(centres, centres[1:])):
+        raise MeasureError(f"{folder}: f0 does not rise with iref ({', '.join(f'{c:.6g}' for c in centres)} Hz)")
+    # compare the relative changes about 10 nA
+    low, middle, high = centres
+    spread = (IREF_STEPS_NA[-1] - IREF_STEPS_NA[0]) / IREF_STEPS_NA[1]
+    figures = [(f"f0_khz_{iref}na", centre / 1e3) for iref, centre in zip(IREF_STEPS_NA, centres)]
+    return figures + [("tracking", (high - low) / middle / spread)]
+
+
+def _quiet_time(time, current, start, stop, threshold, hold):
+    """Time from start until current stays at or below threshold, held for at least hold before stop."""
+    t, i = transient._window(time, current, start, stop)
+    above = np.nonzero(i > threshold)[0]
+    if len(above) == 0:
+        return 0.0
+
+    # interpolate the last fall through the threshold
+    last = int(above[-1])
+    if last == len(i) - 1:
+        raise MeasureError(f"the output is still above {threshold * 1e9:.3g} nA at {stop:.6g} s")
+    crossing = t[last] + (i[last] - threshold) / (i[last] - i[last + 1]) * (t[last + 1] - t[last])
+    if crossing > stop - hold:
+        raise MeasureError(
+            f"the output falls below {threshold * 1e9:.3g} nA only {(stop - crossing) * 1e3:.3g} ms before {stop:.6g} s")
+    return float(crossing - start)
+
+
+def _code_change(table, name, change, stop, code):
+    """Peak, lowest current, quiet time and settling after one code change."""
+    t, i = transient._window(table.scale, table[OUTPUT], change, stop)
+    unit = code * UNIT_CURRENT
+    if unit <= 0:
+        raise MeasureError(f"{table.path}: {name} changes to code {code:g}, which turns the filter off")
+    top = int(np.argmax(i))
+
+    # A filter that never started stays far from vq, so its quiet output proves nothing.
+    offset = table[INNER] - table[LEVEL]
+    try:
+        quiet = _quiet_time(table.scale, table[OUTPUT], change, stop, COMPARATOR_THRESHOLD, QUIET_HOLD)
+        settle = transient.settling_time(table.scale, offset, change, stop, SETTLE_BAND)
+    except MeasureError as error:
+        raise MeasureError(f"{table.path}: {name}: {error}") from None
+    if settle > stop - change - QUIET_HOLD:
+        raise MeasureError(f"{table.path}: {name}: inner settles only {(stop - change - settle) * 1e3:.3g} ms before the end")
+    return [
+        (f"{name}_peak_i0", i[top] / unit),
+        (f"{name}_peak_ms", (t[top] - change) * 1e3),
+        (f"{name}_low_na", np.min(i) * 1e9),
+        (f"{name}_ignore_ms", quiet * 1e3),
+        (f"{name}_settle_ms", settle * 1e3),
+    ]
+
+
+def switch_on(folder):
+    path, settings = _stimulus(folder)
+    early = read_table(folder / "switch_on.dat")
+    slow = read_table(folder / "code_up.dat")
+    late = read_table(folder / "late_on.dat")
+
+    def value(name):
+        return setting(settings, name, path)
+
+    # take the idle current before the late switch-on, once it has stopped drifting
+    change = value("late_change")
+    idle = transient.average(late.scale, late[SUPPLY], change - IDLE_WINDOW, change)
+    before = transient.average(late.scale, late[SUPPLY], change - 2 * IDLE_WINDOW, change - IDLE_WINDOW)
+    if idle <= 0:
+        raise MeasureError(f"{late.path}: the supply current at N = 0 is {idle:.3g} A")
+    if abs(before / idle - 1) > IDLE_DRIFT:
+        raise MeasureError(f"{late.path}: the supply current at N = 0 still drifts ({before:.3g} A, then {idle:.3g} A)")
+    figures = [("idd_off_na", idle * 1e9)]
+
+    figures += _code_change(early, "on15", value("on15_change"), value("down_change"), value("on15_code"))
+    figures += _code_change(early, "down", value("down_change"), value("down_stop"), value("down_code"))
+    figures += _code_change(slow, "on1", value("on1_change"), value("up_change"), value("on1_code"))
+    figures += _code_change(slow, "up", value("up_change"), value("up_stop"), value("up_code"))
+    figures += _code_change(late, "late", change, value("late_stop"), value("late_code"))
+    return figures
+
+
 BENCHES = {
     "ac": ac,
     "step": step,
@@ -212,6 +310,8 @@ BENCHES = {
     "code_change": code_change,
     "stability": stability,
     "comparator": comparator,
+    "iref_tracking": iref_tracking,
+    "switch_on": switch_on,
 }
 
 

@@ -18,9 +18,9 @@ Three second-generation current-controlled conveyors (CCCII) and two MIM capacit
 
 ## Results
 
-The figures come from `signoff run signoff/calmbandpass.toml` (the specification's rows), run on 2026-12-24 with the core drawn: cccii, cccii_q, cap_c1 and cap_c2 are simulated from their extracted netlists (Magic, capacitance only, with each pocket's junction at the kit's pw2dn value at tt), and idac, bias and vref from their schematics with estimated wiring. The last column is the same benches on the schematic of every cell, with no wiring on the drawn cells (`signoff sim ... --schematic --samples 0`, same day). Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and 0 C with high capacitance, and ff at 1.98 V and 70 C with low capacitance. Everything is at N = 15 and Q code 2 unless stated.
+The figures come from `signoff run signoff/calmbandpass.toml` (the specification's rows), run on 2026-12-24 with the core drawn: cccii, cccii_q, cap_c1 and cap_c2 are simulated from their extracted netlists (Magic, capacitance only, with each pocket's junction at the kit's pw2dn value at tt), and idac, bias and vref from their schematics with estimated wiring. The last column is the same benches on the schematic of every cell, with no wiring on the drawn cells (`signoff sim ... --schematic --samples 0`, same day), and for the model's rows the model testbench of `signoff run signoff/blocks.toml`, same day. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and 0 C with high capacitance, and ff at 1.98 V and 70 C with low capacitance. Everything is at N = 15 and Q code 2 unless stated.
 
-| figure | typical | corners | limit | schematic, all three corners |
+| figure | typical, extracted | corners, extracted | limit | schematic, all three corners |
 |---|---|---|---|---|
 | f0 at N = 15 | 8.83 kHz | 8.31 to 9.00 kHz | 6 to 13 kHz | 8.52 to 9.29 kHz |
 | f0 at N = 1 | 0.545 kHz | 0.513 to 0.572 kHz | | 0.527 to 0.591 kHz |
@@ -37,14 +37,17 @@ The figures come from `signoff run signoff/calmbandpass.toml` (the specification
 | supply current, code 3 | 0.384 uA | | 0.41 uA at most | 0.384 uA |
 | inner - vq after start-up | 0.29 mV | 0.25 to 0.48 mV | 50 mV at most | 0.23 to 0.49 mV |
 | smallest phase margin of the local loops | 53.3 deg | 51.9 to 54.6 deg | 45 deg at least | 58.5 to 61.7 deg |
+| f0 of the Verilog-A model (model, parameters from the extracted cells) | 8.84 kHz | 8.31 to 9.01 kHz | | 8.52 to 9.30 kHz (model, schematic cells) |
+| Q of the Verilog-A model, code 2 (model) | 2.02 | 1.93 to 2.06 | | 1.88 to 2.00 (model, schematic cells) |
+| model f0 against the transistor filter's (model against extracted) | 0.029% | 0.0007 to 0.035% | 3% at most | 0.009 to 0.034% (model against schematic) |
 
 The drawn core lowers f0 by 2.8% and raises Q by 3% at tt against the bare schematic, and takes 7 degrees off the follower loops' phase margin. The margin follows the capacitance on each conveyor's node d: the schematic with its earlier 130 fF estimate there gave 53.0 degrees at tt, and the drawn pocket d holds 184 fF (cccii) and 220 fF (cccii_q) of junction besides its wiring. The netlist that sign-off simulates holds the pockets' junctions at their tt value at every corner; `make junction-corners` reruns the benches at ss_cold and ff_hot with each corner's own junction, and f0, f0_ratio and Q move by under 0.2% (`doc/notes/pocket-junctions.md`).
 
-The project's own rows (`signoff run signoff/blocks.toml`: conveyor offsets and Rx, the Q-code ratios, vqx, the DAC, output compliance, overload, code changes, THD at N = 1 and the comparator interface) run on the schematic of every cell; on 2026-12-24 that run ended SIGNOFF OPEN with the rows in `signoff/pending` open and its planted fault caught.
+The project's own rows (`signoff run signoff/blocks.toml`: conveyor offsets and Rx, the Q-code ratios, vqx, the DAC, output compliance, overload, code changes, THD at N = 1 and the comparator interface) run on the schematic of every cell; on 2026-12-24 that run ended SIGNOFF OPEN with the rows in `signoff/pending` open and its two planted faults caught.
 
 A 10 mV sine on the supply, with no input, gives an output tone 26.1 dB below the output for 0.5 I0 at f0, and 71.9 dB below it at 1 kHz (tt, N = 15, Q code 2). At the two corners the figures are 26.0 to 26.1 dB and 71.4 to 72.3 dB. They come from the ripple testbench (`signoff sim signoff/blocks.toml ripple --corner C --samples 0`, schematic, 2026-12-24), and the specification sets no limit on them. Most of the tone at f0 enters through the bias line bp, as `doc/notes/supply-ripple.md` shows.
 
-Rows that are not met yet, and the parts of the specification that are not built yet (the Verilog-A model and its planted circuit fault), are listed with their figures and reasons in `signoff/pending`. The attempts made at each missed row are recorded in `doc/attempts/`. The review of the plan and how each of its findings is covered are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/notes/`. The corner crossings that sign-off leaves out were run once by hand (`make crossings`, the specification's benches on the drawn core), and `doc/crossings.md` holds their figures.
+The datasheet, `doc/datasheet.md`, gives the filter's characteristics with minimum, typical and maximum over the corners and crossings, its curves, the tuning table of every code (`doc/tuning-table.md`) and the behaviour that you must design around. Rows that are not met yet are listed with their figures and reasons in `signoff/pending`. The attempts made at each missed row are recorded in `doc/attempts/`. The review of the plan and how each of its findings is covered are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/notes/`. The corner crossings that sign-off leaves out were run once by hand (`make crossings`, the specification's benches on the drawn core), and `doc/crossings.md` holds their figures.
 
 ## Cells
 
@@ -59,6 +62,8 @@ One hand-written SPICE subcircuit a file, in `cells/`.
 | cccii | cells/cccii.spice | conveyors 1 and 2, X stage at A x I0 with A about 1.4, two Z outputs |
 | cccii_q | cells/cccii_q.spice | conveyor Q, X stage at A x IQ, IQ/I0 from switched units, one Z output |
 | cap_c1, cap_c2 | cells/cap_c1.spice, cells/cap_c2.spice | MIM arrays of 14/14 um units, bottom plate on vss |
+
+The Verilog-A models of the two conveyor cells, for OpenVAF, are `model/cccii.va` and `model/cccii_q.va`. The Python package `model` measures their parameters with block testbenches, writes the model filter and runs it beside the transistor filter. The datasheet describes the model and how to use it.
 
 idac, bias, vref and the top cell carry their estimated wiring as capacitors that say so. cccii, cccii_q, cap_c1 and cap_c2 are drawn, and carry none.
 
@@ -88,7 +93,7 @@ The extracted capacitance of a conveyor includes its pockets' junctions at the k
 | **cap_c1** | **cap_c2** |
 | ![cap_c1](doc/layout/cap_c1.png) | ![cap_c2](doc/layout/cap_c2.png) |
 
-One planted layout fault, `tests/faults/pocket_ring_gap.patch`, leaves a gap in the n-well ring of a pocket in cccii_q; DRC catches it. A planted slip in conveyor 2's schematic, `tests/faults/m4_bulk_on_vss.patch`, is run in `signoff/blocks.toml` through the Q row at N = 1.
+One planted layout fault, `tests/faults/pocket_ring_gap.patch`, leaves a gap in the n-well ring of a pocket in cccii_q; DRC catches it. Two planted slips in the conveyors' schematics are run in `signoff/blocks.toml`: `tests/faults/m4_bulk_on_vss.patch` ties conveyor 2's M4 pocket to vss and fails the Q row at N = 1, and `tests/faults/q_replica_short.patch` enters conveyor Q's Z replica with two fingers of three, which drops the model's current gain for conveyor Q from 0.997 to 0.831 and its Q from 2.02 to 1.34 and fails the model's Q row. A slip of this kind in a drawn cell never reaches the simulation, because `signoff extract` refuses a layout that does not match its schematic (the replica with a finger short in layout/cccii_q.tcl: "XMR1 is nfet_01v8 W=12 L=1.5 in the schematic and W=8 L=1.5 in the layout").
 
 ## Pins
 
@@ -126,10 +131,13 @@ Each testbench is a plain ngspice deck in `benches/`. The filter is driven as it
 | comparator | transient, 0.5 I0 at f0 and no input, into a mirror-and-inverter decision stage with a 4 nA threshold | edges_signal, edges_quiet |
 | cccii_rx, cccii_q_rx | DC sweep of X about Y on the drawn conveyor alone, at N = 15 (signoff/cccii.toml, signoff/cccii_q.toml) | rx_mohm |
 | cap_c1, cap_c2 | AC at 10 kHz on the drawn capacitor alone (signoff/cap_c1.toml, signoff/cap_c2.toml) | c_pf |
+| iref_tracking | AC at iref = 5, 10 and 15 nA (datasheet/calmbandpass.toml) | f0 at each, tracking |
+| switch_on | transient through switch-on from N = 0 and code changes, no input (datasheet/calmbandpass.toml) | peaks, times to ignore the comparator, settling, idle current at N = 0 |
+| model | block testbenches of each conveyor at N = 1 and 15 and each Q code, then AC of the model filter and the transistor filter at N = 15, Q code 2 | f0_error_pct, model_f0_khz, model_q, the conveyors' Rx and current gains |
 
 ## Running
 
-You need ngspice 45, Magic with the SKY130 PDK under `$PDK_ROOT` (sky130A), KLayout's Python module for the pictures, Python 3 with numpy and pytest, and the sign-off command `signoff`, which runs the testbenches over the corners and mismatch samples and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. At present signoff/calmbandpass.toml and signoff/blocks.toml end SIGNOFF OPEN, because the rows in `signoff/pending` are still open, and the four drawn cells' configurations end SIGNOFF PASS.
+You need ngspice 45, OpenVAF, Magic with the SKY130 PDK under `$PDK_ROOT` (sky130A), KLayout's Python module for the pictures, Python 3 with numpy and pytest (and matplotlib for the plots), and the sign-off command `signoff`, which runs the testbenches over the corners and mismatch samples and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. At present signoff/calmbandpass.toml and signoff/blocks.toml end SIGNOFF OPEN, because the rows in `signoff/pending` are still open, and the four drawn cells' configurations end SIGNOFF PASS.
 
 To run the filter at typical and print its main figures:
 
@@ -138,5 +146,9 @@ To run the filter at typical and print its main figures:
 To run the tests, the measurement tests with pytest, the layouts, and then `signoff run` on each configuration in `signoff/`:
 
     make test
+
+`make table` writes the tuning table, `make plots` the datasheet's curves and `make behaviour` the datasheet's runs of switch-on, code changes, temperature and bursts. None of them runs in CI.
+
+The filter holds no logic that acts during a run, because its code pins are static levels that drive the DAC's switches directly and conveyor Q's through two transistor inverters, so it has no RTL, no reset test and no OpenROAD flow.
 
 `make pending` prints the open items. The locked limits in `signoff/calmbandpass.limits.toml` are a copy of the project's shared lock, refreshed with `make lock`, and are never edited here.

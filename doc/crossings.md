@@ -28,6 +28,7 @@ The sign-off corners pair slow transistors with cold, low supply and high capaci
 | stability | 45 deg at least | 55.5 deg | 50.7 deg | 51.5 deg | 50.6 deg | 55.9 deg |
 | function (gain at f0) | 1.6 to 2.6 | 1.86 | 1.87 | 1.87 | 1.84 | 1.88 |
 | selectivity | 20 dB at least | 26.1 dB | 26.2 dB | 26.2 dB | 26.1 dB | 26.1 dB |
+| model_f0 | 3% at most | 0.11% | 0.16% | 0.02% | 0.17% | 0.12% |
 
 ## The project's rows, schematic
 
@@ -58,7 +59,7 @@ The sign-off corners pair slow transistors with cold, low supply and high capaci
 | ripple at f0, no limit | | 26.5 dB | 25.7 dB | 26.1 dB | 25.1 dB | 27.1 dB |
 | ripple at 1 kHz, no limit | | 69.2 dB | 73.2 dB | 71.8 dB | 73.7 dB | 70.0 dB |
 
-The vqx_impedance figures are from a rerun of the vref testbench alone at each crossing (`signoff sim crossings/blocks.toml vref --corner C`, 2026-12-24), after its AC analysis was found to run at 0 Hz and was corrected. The first run had given 1.07 to 1.89%.
+The model_f0 figures are from the model testbench, added after that run and run alone at each crossing (`signoff sim crossings/calmbandpass.toml model --corner C`, 2026-12-24). The vqx_impedance figures are from a rerun of the vref testbench alone at each crossing (`signoff sim crossings/blocks.toml vref --corner C`, 2026-12-24), after its AC analysis was found to run at 0 Hz and was corrected. The first run had given 1.07 to 1.89%.
 
 The mismatch rows (the offsets and the Q-code ratios) are judged at the crossings on their nominal figure only, as the run has no samples; the Q-code ratios meet their rows there.
 
