@@ -93,7 +93,7 @@ The extracted capacitance of a conveyor includes its pockets' junctions at the k
 | **cap_c1** | **cap_c2** |
 | ![cap_c1](doc/layout/cap_c1.png) | ![cap_c2](doc/layout/cap_c2.png) |
 
-One planted layout fault, `tests/faults/pocket_ring_gap.patch`, leaves a gap in the n-well ring of a pocket in cccii_q; DRC catches it. Two planted slips in the conveyors' schematics are run in `signoff/blocks.toml`: `tests/faults/m4_bulk_on_vss.patch` ties conveyor 2's M4 pocket to vss and fails the Q row at N = 1, and `tests/faults/q_replica_short.patch` enters conveyor Q's Z replica with two fingers of three, which drops the model's current gain for conveyor Q from 0.997 to 0.831 and its Q from 2.02 to 1.34 and fails the model's Q row. A slip of this kind in a drawn cell never reaches the simulation, because `signoff extract` refuses a layout that does not match its schematic (the replica with a finger short in layout/cccii_q.tcl: "XMR1 is nfet_01v8 W=12 L=1.5 in the schematic and W=8 L=1.5 in the layout").
+One planted layout fault, `tests/faults/pocket_ring_gap.patch`, leaves a gap in the n-well ring of a pocket in cccii_q; DRC catches it. Two planted slips in the conveyors' schematics are run in `signoff/blocks.toml`: `tests/faults/m4_bulk_on_vss.patch` ties conveyor 2's M4 pocket to vss and fails the Q row at N = 1, and `tests/faults/q_replica_short.patch` enters conveyor Q's Z replica with two fingers of three, which drops the model's current gain for conveyor Q from 0.997 to 0.831 and its Q from 2.02 to 1.34 and fails the model's Q row. A slip of this kind in a drawn cell never reaches the simulation, because `signoff extract` refuses a layout that does not match its schematic (a scratch run with the replica a finger short in layout/cccii_q.tcl: "XMR1 is nfet_01v8 W=12 L=1.5 in the schematic and W=8 L=1.5 in the layout").
 
 ## Pins
 
