@@ -2,14 +2,13 @@
 # Model against transistors
 
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import ModelError, blocks, filter as model_filter  # noqa: E402
+from model import ModelError, blocks, filter as model_filter, ngspice  # noqa: E402
 
 SOURCES = (Path("model") / "cccii.va", Path("model") / "cccii_q.va")
 N_CODE = 15
@@ -38,14 +37,11 @@ def compile_models(run_dir):
 
 
 def main():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("missing " + " ".join(missing))
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    print(f"model: corner {os.environ['SIGNOFF_CORNER']} in {run_dir}", flush=True)
+    try:
+        header, netlist, run_dir, corner = ngspice.signoff_paths()
+    except ModelError as error:
+        fail(str(error))
+    print(f"model: corner {corner} in {run_dir}", flush=True)
 
     try:
         # measure the conveyors where they sit in the filter

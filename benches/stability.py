@@ -2,10 +2,13 @@
 # Local loop stability
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import ModelError, ngspice  # noqa: E402
 
 TOP = "calmbandpass"
 TOP_FILE = Path("cells") / "calmbandpass.spice"
@@ -26,10 +29,6 @@ LOOPS = (
     {"name": "vref", "instance": "Xref", "kind": "pfet", "gate": "fb", "terminal": "vqx"},
 )
 
-SPICEINIT = """set ngbehavior=hsa
-set num_threads=1
-set ng_nomodcheck
-"""
 
 DECK = """* stability loop {loop}
 .include "{header}"
@@ -67,8 +66,6 @@ quit 0
 .end
 """
 
-# ngspice messages that void a run
-FATAL = ("error", "aborted", "singular matrix", "no convergence", "timestep too small")
 
 
 def fail(message):
@@ -188,12 +185,6 @@ def probe_cell(block, loop):
     return lines, found
 
 
-def check_log(path):
-    for line in path.read_text(errors="replace").splitlines():
-        if any(word in line.lower() for word in FATAL):
-            fail(f"ngspice reported '{line.strip()}' in {path}")
-
-
 def read_data(path):
     if not path.is_file():
         fail(f"{path.name} was not written")
@@ -220,26 +211,15 @@ def read_data(path):
 
 
 def simulate(run_dir, name, deck):
-    deck_path = run_dir / f"tian_{name}.sp"
-    log_path = run_dir / f"tian_{name}.log"
-    deck_path.write_text(deck)
     for side in ("v", "i"):
         (run_dir / f"tian_{name}_{side}.dat").unlink(missing_ok=True)
 
     # run both injections
     print(f"stability: simulating {name}")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir))
-    with open(log_path, "w") as log:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=run_dir,
-            env=environment,
-            stdout=log,
-            stderr=subprocess.STDOUT,
-        )
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode} on {name}, see {log_path}")
-    check_log(log_path)
+    try:
+        ngspice.run(run_dir, f"tian_{name}", deck)
+    except ModelError as error:
+        fail(str(error))
 
     # check the data
     voltage = read_data(run_dir / f"tian_{name}_v.dat")
@@ -249,18 +229,14 @@ def simulate(run_dir, name, deck):
 
 
 def main():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("missing " + " ".join(missing))
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    print(f"stability: corner {os.environ['SIGNOFF_CORNER']} in {run_dir}")
+    try:
+        header, netlist, run_dir, corner = ngspice.signoff_paths()
+    except ModelError as error:
+        fail(str(error))
+    print(f"stability: corner {corner} in {run_dir}")
 
     cells, preamble = gather_cells(netlist)
     fixture = fixture_file()
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
 
     for loop in LOOPS:
         top, cell = probe_top(cells[TOP], loop["instance"])

@@ -1,4 +1,4 @@
-"""Batch ngspice runs in one folder."""
+"""Batch ngspice runs in one folder, for the command testbenches."""
 
 import os
 import subprocess
@@ -13,6 +13,16 @@ set ng_nomodcheck
 
 # ngspice messages that void a run
 FATAL = ("error", "aborted", "singular matrix", "no convergence", "timestep too small")
+
+
+def signoff_paths():
+    """Return the header, netlist and run folder that signoff gives a command testbench, and the corner."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError("missing " + " ".join(missing))
+    paths = [Path(os.environ[name]).resolve() for name in names[:3]]
+    return (*paths, os.environ["SIGNOFF_CORNER"])
 
 
 def run(folder, name, deck):
