@@ -242,24 +242,9 @@ vwire m3 $xcp [d PBC gy] $ycp 0.4
 
 # tie vdd rails round the array to the deep n-well rings, the mirror and the right edge
 set xv [expr {[right M1S] + 0.8}]
-hwire m1 -0.5 [expr {$xv + 0.15}] $array_y2 0.3
-hwire m1 -0.5 $array_x2 $array_y 0.3
-vwire m1 -0.35 $array_y $array_y2 0.3
-for {set xr 1.0} {$xr < $array_x2} {set xr [expr {$xr + 2.715}]} {
-    mcon $xr $array_y2
-    mcon $xr $array_y
-}
-set ntap_top [expr {[lindex $dnw_d 3] + 0.03}]
-foreach xr {1.0 36.43} {
-    mcon $xr $ntap_top
-    vwire m1 $xr $ntap_top $array_y 0.23
-}
-set ntap_right [expr {[lindex $dnw_m 2] + 0.03}]
 set yrs [list [expr {[lindex $dnw_m 1] + 4.0}] [expr {[lindex $dnw_x 1] + 4.0}]]
-foreach yr $yrs {
-    mcon $ntap_right $yr
-    hwire m1 $ntap_right $xv $yr 0.23
-}
+vdd_ties $xv -0.5 {1.0 36.43} $yrs
+vwire m1 -0.35 $array_y $array_y2 0.3
 vwire m1 $xv [lindex $yrs 0] $array_y2 0.3
 set xmv [expr {[left MT0] + 0.5}]
 mcon $xmv [top MT0]

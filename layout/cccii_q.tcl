@@ -307,22 +307,7 @@ foreach {a b} {U2_8 SB0 SL1 PBC PBC PLC} {
 
 # vdd: rails along the array, the pocket rings and a strap on the right edge
 set xv [expr {[lindex $dnw_m 2] + 1.18}]
-hwire m1 -0.5 [expr {$xv + 0.15}] $array_y2 0.3
-hwire m1 0 $array_x2 $array_y 0.3
-for {set xr 1.0} {$xr < $array_x2} {set xr [expr {$xr + 2.715}]} {
-    mcon $xr $array_y2
-    mcon $xr $array_y
-}
-set ntap_top [expr {[lindex $dnw_d 3] + 0.03}]
-foreach xr {1.0 40.0} {
-    mcon $xr $ntap_top
-    vwire m1 $xr $ntap_top $array_y 0.23
-}
-set ntap_right [expr {[lindex $dnw_m 2] + 0.03}]
-foreach yr [list 4.0 [expr {$ym + 0.0 + 9.0}]] {
-    mcon $ntap_right $yr
-    hwire m1 $ntap_right $xv $yr 0.23
-}
+vdd_ties $xv 0 {1.0 40.0} [list 4.0 [expr {$ym + 0.0 + 9.0}]]
 mcon [right MT1] [d MT1 cy]
 hwire m1 [right MT1] $xv [d MT1 cy] 0.23
 mcon [right XIP1] [d XIP1 cy]

@@ -221,3 +221,26 @@ proc wire_loop_row {row nets tracks} {
     hwire m2 [lindex $x_gates 0] [lindex $x_gates end] [d [lindex $row 0] gy] 0.3
     hwire m1 -0.5 $last_y_gate -0.9 0.3
 }
+
+# tie vdd to the array's two rails, from -0.5 to xv on top and from bottom_x1 below, with
+# contacts every 2.715 um, and strap the deep n-well taps up from the top of pocket d at
+# top_xs and across from the right of pocket m at right_ys to xv
+proc vdd_ties {xv bottom_x1 top_xs right_ys} {
+    global array_x2 array_y array_y2 dnw_d dnw_m
+    hwire m1 -0.5 [expr {$xv + 0.15}] $array_y2 0.3
+    hwire m1 $bottom_x1 $array_x2 $array_y 0.3
+    for {set xr 1.0} {$xr < $array_x2} {set xr [expr {$xr + 2.715}]} {
+        mcon $xr $array_y2
+        mcon $xr $array_y
+    }
+    set ntap_top [expr {[lindex $dnw_d 3] + 0.03}]
+    foreach xr $top_xs {
+        mcon $xr $ntap_top
+        vwire m1 $xr $ntap_top $array_y 0.23
+    }
+    set ntap_right [expr {[lindex $dnw_m 2] + 0.03}]
+    foreach yr $right_ys {
+        mcon $ntap_right $yr
+        hwire m1 $ntap_right $xv $yr 0.23
+    }
+}
