@@ -31,7 +31,7 @@ vlevel vq 0 0.5
 ecopy ycopy 0 vq 0 1
 vsweep ycopy xdrive 0
 vx xdrive x 0
-xdut vq x z1 z2 bp cp vdd 0 cccii
+xdut vq x z1 z2 z2 bp cp vdd 0 cccii
 ezcopy zhold 0 vq 0 1
 vz1 zhold z1 0
 vz2 zhold z2 0

@@ -28,7 +28,7 @@ ecopy ycopy 0 vq 0 1
 vsweep ycopy xdrive 0
 vx_main xdrive x_main 0
 vx_q xdrive x_q 0
-xmain vq x_main zm1 zm2 bp cp vdd 0 cccii
+xmain vq x_main zm1 zm2 zm2 bp cp vdd 0 cccii
 xq vq x_q zq q0 q1 bp cp vdd 0 cccii_q
 ezcopy zhold 0 vq 0 1
 vz1 zhold zm1 0

@@ -1,5 +1,5 @@
 * cccii conveyor
-.subckt cccii y x z1 z2 bp cp vdd vss
+.subckt cccii y x z1 z2t z2b bp cp vdd vss
 
 * A, the X-stage current over I0, is about 1.4: each 8/4 source passes 0.35 I0 against
 * the 4/4 units of the bias diode. At tt (thd and noise testbenches, recorded with the
@@ -50,7 +50,7 @@ XMTC0 t cp tm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd
 XMT1 tm1 t vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XMTC1 z1 cp tm1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XMT2 tm2 t vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMTC2 z2 cp tm2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMTC2 z2t cp tm2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * bottom replicas of M4
 * A replica matches M4 only with its drain near x, and a cascode that holds it there
@@ -58,5 +58,5 @@ XMTC2 z2 cp tm2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=
 * 0.11 V short of the 0.45 V that the comparator may hold it at, so the replicas have
 * no cascode.
 XMR1 z1 x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
-XMR2 z2 x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
+XMR2 z2b x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
 .ends

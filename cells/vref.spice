@@ -22,9 +22,13 @@ XDQ1 vq vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd
 XDQ2 vq vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XDQ3 vq vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XCQ vss vq vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* keeps XD3's noise out of conveyor 2's Y
+XCQF vq vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * level-up diode for the vqx follower, at its density
 XD3 vh vh vq vq sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
+* vh filter, a pole near f0/4 against XD3's conductance at every code
+XCH vh vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * local nfet line
 XPN nb bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -42,14 +46,13 @@ XPF8 fbs bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8
 XPFC fb cp fbs vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM1 fb vh vqx vqx sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* shunt pfet sources the load, sink of twenty quarter units
+* shunt pfet sources the load, sink of sixteen quarter units
 XPS vqx fb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * fb carries the dominant pole of the follower loop
 XCF vdd fb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XNS1 vqx nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XNS2 vqx nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XNS3 vqx nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XNS4 vqx nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * pocket wells to deep n-well, estimates until drawn
 CWQ vq vdd 20f

@@ -87,13 +87,13 @@ foreach {a b} {MTC1 MT1 MT1 MT0 MT0 MTC0 MTC0 MT2 MT2 MTC2} {
 
 # wire the loop row: drains up to their tracks, diodes strapped over the source stripe,
 # x gates on a metal2 bus and y gates down to a lane under pocket d
-set loop_nets {M1A {f y} M1B {f y} MD2 {m m} M4 {x x} MR1 {z1 x} MR2 {z2 x}}
+set loop_nets {M1A {f y} M1B {f y} MD2 {m m} M4 {x x} MR1 {z1 x} MR2 {z2b x}}
 set yf [expr {[top DL] + 0.66}]
 set yz1 [expr {$yf + 0.7}]
 set yz2 [expr {$yf + 1.4}]
 set yx [expr {$yf + 2.1}]
 set ymt [expr {$yf + 2.8}]
-set loop_track [dict create f $yf z1 $yz1 z2 $yz2 x $yx m $ymt]
+set loop_track [dict create f $yf z1 $yz1 z2b $yz2 x $yx m $ymt]
 wire_loop_row $row $loop_nets $loop_track
 
 # join the fingers of MD1 and M3, each MD1 finger strapped as a diode
@@ -112,7 +112,7 @@ set xz2 [sx MTC2 0]
 set xb [expr {$xm - 1.9}]
 set x_riser [d DM2 cx]
 set m_riser [d MD1_2 cx]
-foreach {signal xend} [list f [d M1S cx] z1 $xz1 z2 $xz2 x $x_riser m $m_riser] {
+foreach {signal xend} [list f [d M1S cx] z1 $xz1 z2b $xz2 x $x_riser m $m_riser] {
     set ends [list {*}$drains($signal) $xend]
     hwire m2 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] [dict get $loop_track $signal] 0.3
 }
@@ -216,14 +216,17 @@ foreach name {MT1 MT0 MT2} {
 }
 vwire m1 $xt [drain_y M3_1] [d MTC0 dbot] 0.23
 
-# take the z1 and z2 cascode drains down to the loop row tracks
-foreach {name xz yz} [list MTC1 $xz1 $yz1 MTC2 $xz2 $yz2] {
+# take the z1 cascode drain down to its loop row track, and the z2t drain out on metal3
+# The second Z output leaves as two pins, its top copy (z2t) and its bottom replica on
+# the z2b track, so that the output copy can low-pass each half on its own.
+foreach {name xz} [list MTC1 $xz1 MTC2 $xz2] {
     drain_out $name 0 $y3
     via1 $xz $y3
     via2 $xz $y3
-    via2 $xz $yz
-    vwire m3 $xz $yz $y3 0.4
 }
+via2 $xz1 $yz1
+vwire m3 $xz1 $yz1 $y3 0.4
+vwire m3 $xz2 [expr {$y3 - 1.5}] $y3 0.4
 
 # join the cascode gates (cp)
 gate_bar MTC0
@@ -265,11 +268,12 @@ hwire m3 [expr {$xcf_x + 11.0}] $xs $xcf_mid 0.6
 pin y metal1 -0.3 -0.9 1
 pin x metal2 [expr {[lindex $drains(x) 0] + 0.5}] $yx 2
 pin z1 metal3 $xz1 [expr {$y3 - 1.0}] 3
-pin z2 metal3 $xz2 [expr {$y3 - 1.0}] 4
-pin bp metal1 [d U1_0 cx] [expr {([d U1_1 gy] + [d U2_1 gy]) / 2}] 5
-pin cp metal3 $xcp [expr {$ycp - 2.0}] 6
-pin vdd metal1 0.0 $array_y2 7
-pin vss metal2 0.0 $yv 8
+pin z2t metal3 $xz2 [expr {$y3 - 1.0}] 4
+pin z2b metal2 [expr {$xz2 - 0.5}] $yz2 5
+pin bp metal1 [d U1_0 cx] [expr {([d U1_1 gy] + [d U2_1 gy]) / 2}] 6
+pin cp metal3 $xcp [expr {$ycp - 2.0}] 7
+pin vdd metal1 0.0 $array_y2 8
+pin vss metal2 0.0 $yv 9
 
 # write each pocket's p-well, inside its n-well ring, for the junction netlist
 # deep_nwell_draw grows the box by 0.4 um before it draws the 1.43 um n-well ring, so the

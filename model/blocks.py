@@ -18,14 +18,15 @@ F_UNIT = 600.0
 
 # Each conveyor is measured where it sits in the filter: the cell, and the node whose
 # level each Z terminal is held at. Y sits at vq, the level of both in and inner.
+# Conveyor 2's second Z output is measured through the output copy, as `out` takes it, so
+# its gain and pole hold the copy's inversion and low-pass.
 POSITIONS = {
-    "x1": {"cell": "cccii", "z": {"z1": "vdd", "z2": "vdd"}},
-    "x2": {"cell": "cccii", "z": {"z1": "vq", "z2": "load"}},
-    "xq": {"cell": "cccii_q", "z": {"z": "vq"}},
-}
-PORTS = {
-    "cccii": "y x z1 z2 bp cp vdd 0 cccii",
-    "cccii_q": "y x z q0 q1 bp cp vdd 0 cccii_q",
+    "x1": {"cell": "cccii", "z": {"z1": "vdd", "z2": "vdd"},
+           "ports": "y x z1 z2 z2 bp cp vdd 0 cccii"},
+    "x2": {"cell": "cccii", "z": {"z1": "vq", "z2": "load"},
+           "ports": "y x z1 z2t z2b bp cp vdd 0 cccii\nxo z2t z2b z2 vdd 0 outcopy"},
+    "xq": {"cell": "cccii_q", "z": {"z": "vq"},
+           "ports": "y x z q0 q1 bp cp vdd 0 cccii_q"},
 }
 
 DECK = """* model block testbench {position} ({cell}) N = {n_code} Q code {q_code}
@@ -119,7 +120,7 @@ def deck(position, n_code, q_code, header, cells):
     text = DECK.format(
         position=position, cell=cell, n_code=n_code, q_code=q_code, header=header, cells=cells,
         tag=tag, n0=n_bits[0], n1=n_bits[1], n2=n_bits[2], n3=n_bits[3], q0=q_bits[0], q1=q_bits[1],
-        ports=PORTS[cell],
+        ports=POSITIONS[position]["ports"],
         holds="\n".join(HOLD.format(z=z, level=level) for z, level in zs.items()),
         op_vectors=" ".join(f"v({z}) i(v{z}sense)" for z in zs),
         z_currents=" ".join(f"i(v{z}sense)" for z in zs),
@@ -139,12 +140,13 @@ def _point(folder, name):
     return table, {key: complex(table[key][0]) for key in table.names()}
 
 
-def _lag(tag, what, value):
+def _lag(tag, what, value, inverting=False):
     # a first-order lag, so a phase lead or more than 45 degrees is no fit
-    lag = -math.atan2(value.imag, value.real)
+    sign = -1 if inverting else 1
+    lag = -math.atan2(sign * value.imag, sign * value.real)
     if not 0 < lag < math.pi / 4:
         raise ModelError(f"{tag}: {what} has a phase of {-math.degrees(lag):.3g} deg")
-    return abs(value) / math.cos(lag), math.tan(lag)
+    return sign * abs(value) / math.cos(lag), math.tan(lag)
 
 
 def parameters(folder, position, tag):
@@ -174,7 +176,8 @@ def parameters(folder, position, tag):
     # Z ports: current gain and lag with Z shorted, admittance and feed from Y with X open
     for z in POSITIONS[position]["z"]:
         suffix = z[1:]
-        alpha, alpha_lag = _lag(tag, f"the current gain to {z}", x_run[f"i(v{z}sense)"])
+        inverting = "outcopy" in POSITIONS[position]["ports"] and z == "z2"
+        alpha, alpha_lag = _lag(tag, f"the current gain to {z}", x_run[f"i(v{z}sense)"], inverting)
         _, z_run = _point(folder, f"{tag}_{z}.dat")
         admittance = z_run[f"i(v{z}sense)"]
         feed = y_run[f"i(v{z}sense)"]

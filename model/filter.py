@@ -15,7 +15,10 @@ FIXTURE_FILE = Path("benches") / "fixture.spice"
 OUTPUT = "v(iout)"
 
 # subcircuit ports that each conveyor's Verilog-A module keeps
-MODULE_PORTS = {"cccii": (0, 1, 2, 3, 7), "cccii_q": (0, 1, 2, 8)}
+MODULE_PORTS = {"cccii": (0, 1, 2, 3, 8), "cccii_q": (0, 1, 2, 8)}
+
+# the output copy, which the model of conveyor 2's second Z output includes
+COPY_CELL = "outcopy"
 
 # cells whose work the model's fixed levels take over
 LEVEL_CELLS = ("idac", "bias", "vref")
@@ -66,6 +69,16 @@ def model_top(block, levels):
     """Rewrite the top cell with Verilog-A conveyors and the bias cells' levels as sources."""
     lines = []
     swapped = []
+
+    # find the output copy, whose output the model's second Z terminal drives directly
+    copies = {}
+    for line in block:
+        words = line.split(";")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == COPY_CELL:
+            copies[words[1]] = words[3]
+    if len(copies) != 1:
+        raise ModelError(f"{TOP_FILE} holds {len(copies)} instances of {COPY_CELL}, not one")
+
     for line in block:
         words = line.split(";")[0].split()
         name = words[0].lower() if words else ""
@@ -73,10 +86,10 @@ def model_top(block, levels):
         if name in POSITIONS:
             if cell != POSITIONS[name]["cell"]:
                 raise ModelError(f"{TOP_FILE}: {words[0]} is a {cell}, not a {POSITIONS[name]['cell']}")
-            ports = [words[1 + index] for index in MODULE_PORTS[cell]]
+            ports = [copies.get(words[1 + index], words[1 + index]) for index in MODULE_PORTS[cell]]
             lines.append(f"N{words[0]} {' '.join(ports)} conveyor_{name}")
             swapped.append(name)
-        elif cell in LEVEL_CELLS:
+        elif cell in LEVEL_CELLS or cell == COPY_CELL:
             continue
         else:
             lines.append(line)

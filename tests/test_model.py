@@ -27,7 +27,16 @@ def test_deck_holds_every_run():
     for run in ("_op.dat", "_x.dat", "_y.dat", "_z1.dat", "_z2.dat", "_vqx.dat"):
         assert f"wrdata {tag}{run}" in text
     assert "ac lin 1 9000 9000" in text
-    assert "xdut y x z1 z2 bp cp vdd 0 cccii" in text
+    assert "xdut y x z1 z2t z2b bp cp vdd 0 cccii\nxo z2t z2b z2 vdd 0 outcopy" in text
+    assert "xdut y x z1 z2 z2 bp cp vdd 0 cccii" in blocks.deck("x1", 15, 2, "header.spice", "cells.spice")[1]
+
+
+def test_inverting_lag():
+    gain, ratio = blocks._lag("case", "gain", cmath.rect(0.97, math.radians(180 - 20)), inverting=True)
+    assert gain == pytest.approx(-0.97 / math.cos(math.radians(20)))
+    assert ratio == pytest.approx(math.tan(math.radians(20)))
+    with pytest.raises(ModelError):
+        blocks._lag("case", "gain", cmath.rect(0.97, math.radians(-20)), inverting=True)
 
 
 def test_model_twin_of_the_top_cell():
@@ -39,7 +48,10 @@ def test_model_twin_of_the_top_cell():
     # the conveyors become Verilog-A devices, and the bias cells give way to their levels
     assert ["nx1", "inner", "in", "vdd", "vdd", "vss", "conveyor_x1"] == [w.lower() for w in lines[names.index("nx1")]]
     assert ["nxq", "in", "vqx", "in", "vss", "conveyor_xq"] == [w.lower() for w in lines[names.index("nxq")]]
-    assert not {"xdac", "xbias", "xref", "x1", "x2", "xq"} & set(names)
+
+    # conveyor 2's second Z terminal drives out directly, in place of the output copy
+    assert ["nx2", "vq", "in", "inner", "out", "vss", "conveyor_x2"] == [w.lower() for w in lines[names.index("nx2")]]
+    assert not {"xdac", "xbias", "xref", "x1", "x2", "xq", "xo"} & set(names)
     assert {"xc1", "xc2", "vlevel_q", "vlevel_qx", "rlevel_qx", "llevel_qx", "vlevel_ref"} <= set(names)
 
 
@@ -47,7 +59,8 @@ def test_top_cell_with_a_missing_conveyor(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text(".subckt calmbandpass vdd vss iref in out n0 n1 n2 n3 q0 q1\n"
                    "X1 inner in vdd vdd bp cp vdd vss cccii\n"
-                   "XQ in vqx in q0 q1 bp cp vdd vss cccii_q\n.ends\n")
+                   "XQ in vqx in q0 q1 bp cp vdd vss cccii_q\n"
+                   "XO z2t z2b out vdd vss outcopy\n.ends\n")
     levels = {"vq": 0.5, "vqx": 0.505, "viref": 0.73, "rqx": 2e4, "lqx": 2.7}
     with pytest.raises(ModelError):
         model_filter.model_top(model_filter.top_block(top), levels)

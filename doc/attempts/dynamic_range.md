@@ -9,6 +9,7 @@ The row asks for 37 dB at every corner: the output sine for an input of 0.5 I0 a
 | 2 | vq stack current from I0 to 4 I0, vqx follower at 3 I0 | 34.9 dB at A 1.1, 33.5 dB at A 1.4 | 1.33% at A 1.1, 0.73% at A 1.4 |
 | 3 | b to d decoupling of the level-up chain four times larger | 32.7 dB at A 1.4 | not run |
 | 4 | vq taken through a MOS pseudo-resistor onto 3.4 pF, a pole near 0.5 kHz | 33.3 dB at A 1.4 | not run |
+| 5 | new design, first attempt: 20 pF on vh and 10 pF on vq, one vqx sink unit less, conveyor 2's second Z output low-passed half by half in the output copy (doc/notes/quiet-output.md) | 35.51 dB on the drawn core | 0.74% on the drawn core |
 
 The cells now run at A about 1.4 with a stack of 3 I0, at 33.1 dB (tt) and 32.7 dB (ff_hot), so the row is 4.3 dB short at its worst corner. The last 0.3 dB went when Q was brought from 2.11 down to its design value of 2.0 (see the attempts at the Q mismatch row), since the output sine falls with Q.
 
@@ -17,3 +18,7 @@ At tt the output noise is 133 pA rms against a 5.99 nA rms sine. Three quarters 
 
 ## Why it is hard
 At a fixed f0 the capacitors scale with the bias currents, and the in-band noise of current-mode conveyors then gives a DR that grows only as the square root of the supply current. The conveyors alone contribute about 100 pA, which caps DR near 36 dB even with a silent vq and DAC. Meeting 37 dB with THD under 1% at A about 1.4 therefore needs either more supply current than the 0.41 uA row leaves (0.384 uA is used) or less excess noise per conveyor (a larger I_B in the output conveyor, a conveyor 1 without its unused Z replicas to free 26 nA).
+
+## The new design
+
+Attempt 5 is the first attempt of the change described in the note on the quiet vqx level and the band-limited output copy. On the drawn core at tt (`signoff sim signoff/calmbandpass.toml ac step thd noise supply tone stability model --corner tt --samples 0`, 2026-12-24) it gives DR 35.51 dB (5.79 nA rms against 97.1 pA rms), THD 0.74%, supply current 0.398 uA at Q code 3, Q 2.05, f0 8.66 kHz, the smallest phase margin 53.0 degrees and a model f0 error of 0.20%. The row is still 1.5 dB short at tt. The runs at ss_cold and ff_hot, the mismatch run and the per-device noise budget of this design were not finished when this was written, and a second and third attempt of the new design were not made.

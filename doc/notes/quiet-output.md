@@ -1,0 +1,46 @@
+# A quiet vqx level and a band-limited output copy
+
+The filter's dynamic range was 33.0 dB at tt on the schematic (noise testbench, 5.96 nA rms of output sine against 132.7 pA rms of noise), and 32.8 to 33.6 dB over the sign-off corners on the drawn core. Its noise is spread over several blocks that partly cancel one another, so this change is made as one piece. It has three parts. Each figure below is from a scratch copy of the cells at tt on the schematic (`signoff sim` of the noise, thd and supply testbenches), unless it says otherwise.
+
+## What is changed
+
+| part | cell | change |
+|---|---|---|
+| vqx level | vref | a 20 pF MIM capacitor on vh, the gate of the vqx follower M1, and a 10 pF MIM capacitor on vq beside its 3.4 pF MOS capacitor |
+| vqx sink | vref | four sink units instead of five (4 I0 instead of 5 I0) |
+| output split | cccii | the second Z output is split into its top copy (z2t) and its bottom replica (z2b), each its own pin |
+| output copy | outcopy (new) | each half of conveyor 2's second Z current drives a diode with a 1.6 pF MIM capacitor on its gate, and a mirror of each diode drives `out` |
+
+Conveyor 1 ties z1, z2t and z2b to vdd, as it tied z1 and z2 before, so its replicas keep loading its follower loop as the top cell explains.
+
+## The vqx level
+
+The noise map of the first circuit put 30% of the output noise in vref, most of it reaching the output through vqx and conveyor Q, and scratch runs with only one capacitor confirm where it enters. With 20 pF on vh alone, DR is 35.21 dB. With 20 pF on vq alone it is 34.79 dB, and with both 35.23 dB (each on top of the output copy below). Node vh is the gate of the vqx follower and draws no current, so the capacitor filters the noise of the stack sources, XD3 and the vq diodes with the conductance of XD3 at 3 I0, a pole near 2 kHz at N = 15. That pole scales with I0, so it stays a factor of about 4 below f0 at every code. At f0 the stack's noise on vh falls by about 12 dB. The 10 pF on vq takes a further 0.1 dB from XD3's noise that reaches conveyor 2 through vq.
+
+Start-up and code changes are not slowed by a low-impedance filter of this kind. The stack current of 3 I0 charges both capacitors, 0.9 V on 20 pF and 0.48 V on 10 pF, in about 0.8 ms at N = 15 from a supply ramp, and a diode discharges its node exponentially fast when the code falls. The start-up row reads 0.13 mV (inner against vq after 4 ms at tt). A pseudo-resistor filter would have had a pole far below f0 but a settling time set by leakage, which was the fault of the fourth recorded attempt.
+
+The follower's own noise is not filtered, because vqx must stay a low impedance for conveyor Q's X current. M1 carries 2 I0 and is now the largest single source in vref.
+
+## The band-limited output copy
+
+Conveyor 2's X stage makes a noise voltage that its X terminal turns into a current through Rx2. Above f0, C1 holds `in` still, so that current is white and conveyor 2's Z copy carries it straight to `out`. In the noise map it is 59% of conveyor 2's share, and 30% of the output power lies above 20 kHz.
+
+The output copy low-passes each half of the class-AB Z current before it reaches `out`. The top copy of conveyor 2 (a pfet, sourcing I_top) drives an nfet diode XDN, and the bottom replica (an nfet, sinking I_bot) drives a pfet diode XDP. A MIM capacitor on each diode's gate gives each half a pole of I_X / (n UT C), about 25 kHz at N = 15, and it scales with I0, so it tracks f0 at every code and, through UT, over temperature. Mirrors of the two diodes drive `out`, the nfet one sinking and the pfet one sourcing, so `out` carries LP(I_bot) - LP(I_top). The output is therefore conveyor 2's X current inverted and low-passed. The comparator sees the same magnitude, and the inversion is given in the datasheet.
+
+Each half's pole follows its own instantaneous current, so each half is low-passed with a little distortion. The two halves are the same waveform half a period apart, so the even part cancels at `out` as far as the nfet and pfet halves match, and the odd part adds. The capacitor sets the trade: 1.5 pF gave DR 33.59 dB and THD 0.79%, 2 pF 33.78 dB and 0.86%, 3 pF 33.95 dB and 0.97%, against 33.04 dB and 0.81% without the copy (all without the vqx changes). The copy's own noise is the white shot noise of its two mirror devices, which replaces that of conveyor 2's Z copy. Long devices (L = 6 um) keep its flicker noise down.
+
+## Where the current comes from
+
+The copy costs 2 I_X (26 nA at N = 15), because each half now flows in its own branch and the mirrors carry a third. One vqx sink unit less saves 9.4 nA. The vqx follower keeps 2 I0 in its shunt pfet instead of 3 I0, so its output impedance rises. Conveyor 1's unused Z copies were not taken out, because they hold the phase margin of its follower loop.
+
+## Budgets at the corners
+
+Scratch runs of the whole change (schematic, N = 15, Q code 2; supply at Q code 3):
+
+| corner | DR | THD | second, third harmonic | supply current |
+|---|---|---|---|---|
+| tt | 35.32 dB | 0.70% | 0.23%, 0.66% | 0.398 uA |
+| ss_cold | 35.78 dB | 0.78% | 0.28%, 0.73% | 0.391 uA |
+| ff_hot | 34.84 dB | 0.89% | 0.70%, 0.55% | 0.404 uA |
+
+At tt the output noise is 96.8 pA rms, of which conveyor 2 holds about 32%, vref 20% (the vqx follower M1 alone 11.5%), conveyor Q 19%, the output copy 15% and conveyor 1 12%. The worst corner for DR is ff_hot, and for THD too. There the second harmonic is 0.70% against 0.23% at tt, because the vqx offset (3.9 mV at ff_hot on the schematic) gives conveyor Q a standing X current that unbalances the X stages. The change leaves ff_hot 2.2 dB short of 37 dB.
