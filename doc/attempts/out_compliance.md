@@ -15,3 +15,5 @@ Attempt 1 hung 180 um2 of gate on m, which sits inside the translinear loop, and
 Attempt 3 kept the rest of the filter as it was, but THD at 0.5 I0 rose to 1.43% (1.40% with conveyor 1 as before), above its 1% row. Its replica drain sat at zc, 74 mV above d, while M4's drain sits at x, 0.36 V above d. An nfet of 12/1.5 at a VGS of 0.36 V passes 0.89, 0.92, 0.96 and 0.98 of its saturated current at a VDS of 75, 100, 200 and 300 mV (tt, scratch DC sweep), so a replica that low loses gain and follows the signal's own swing of zc. Attempt 4 gave M4 the same low drain so that the pair match again. Then M4 leaves saturation at peak current, the sinh law bends, and the filter moved to Q 2.43, f0 8.53 kHz, a conveyor offset of 3.3 mV and THD 1.38% at tt (ac, thd and conveyor_dc testbenches). The figures of attempts 3 and 4 are from scratch runs of the compliance, thd, ac and stability testbenches on 2026-12-24.
 
 A replica matches M4 only with its drain near x. A cascode that holds it there needs `out` at least 4 UT above x, which is 0.56 V at ff_hot against the row's 0.45 V, so no cascode meets the row and THD together in this loop. The row stays listed with its best figure, 5.4% at tt and 5.6% at ff_hot, without a cascode.
+
+The output copy that low-passes conveyor 2's second Z output (see the note on the quiet vqx level and the band-limited output copy) drives `out` from long mirror devices instead of the uncascoded replica, and the row is met: 0.95% at tt, 0.99% at ss_cold and 0.82% at ff_hot (`signoff sim signoff/blocks.toml compliance`, 2026-12-24, schematic). The crossings were not rerun.
