@@ -21,4 +21,12 @@ At a fixed f0 the capacitors scale with the bias currents, and the in-band noise
 
 ## The new design
 
-Attempt 5 is the first attempt of the change described in the note on the quiet vqx level and the band-limited output copy. On the drawn core at tt (`signoff sim signoff/calmbandpass.toml ac step thd noise supply tone stability model --corner tt --samples 0`, 2026-12-24) it gives DR 35.51 dB (5.79 nA rms against 97.1 pA rms), THD 0.74%, supply current 0.398 uA at Q code 3, Q 2.05, f0 8.66 kHz, the smallest phase margin 53.0 degrees and a model f0 error of 0.20%. The row is still 1.5 dB short at tt. The runs at ss_cold and ff_hot, the mismatch run and the per-device noise budget of this design were not finished when this was written, and a second and third attempt of the new design were not made.
+Attempt 5 is the first attempt of the change described in the note on the quiet vqx level and the band-limited output copy. Figures on the drawn core, from `signoff sim signoff/calmbandpass.toml ac step thd noise supply tone stability model --corner CORNER --samples 0` on 2026-12-24:
+
+| corner | DR | noise | THD | supply (Q code 3) | Q | f0 | smallest phase margin | model f0 error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 35.51 dB | 97.1 pA | 0.74% | 0.398 uA | 2.05 | 8.66 kHz | 53.0 deg | 0.20% |
+| ss_cold | 35.94 dB | 85.9 pA | 0.78% | 0.391 uA | 1.96 | 8.15 kHz | 54.1 deg | 0.21% |
+| ff_hot | 35.04 dB | 106.5 pA | 0.96% | 0.405 uA | 2.08 | 8.81 kHz | 51.9 deg | 0.24% |
+
+Before the change the same runs gave DR 33.2 dB at tt and 32.8 dB at ff_hot, THD 0.82 to 0.97%, and 0.384 uA. The row is 2.0 dB short at ff_hot. The output copy also meets the output compliance row (0.82 to 0.99% against 5%). Not done yet: the mismatch run of Q with this design (it runs in CI), the per-device noise budget of this design at tt and ff_hot, and the second and third attempts of the new design with the analysis of what bounds the row at 0.41 uA.
