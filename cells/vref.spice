@@ -46,7 +46,7 @@ XPF8 fbs bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8
 XPFC fb cp fbs vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM1 fb vh vqx vqx sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* shunt pfet sources the load, sink of sixteen quarter units
+* shunt pfet sources the load, sink of three units (about 4.8 I0 at tt)
 XPS vqx fb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * fb carries the dominant pole of the follower loop
 XCF vdd fb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58

@@ -18,6 +18,8 @@ Three second-generation current-controlled conveyors (CCCII) and two MIM capacit
 
 ## Results
 
+The figures below were made on 2026-12-24 before the quiet vqx level and the output copy (see the note on them) went in, and have not been remade since. For the cells as they are now, the runs at tt, ss_cold and ff_hot of the attempts at the dynamic range row give DR 35.0 to 35.9 dB, THD 0.74 to 0.96%, 0.398 uA at tt and Q 1.96 to 2.08 on the drawn core, and the output is inverted.
+
 The figures come from `signoff run signoff/calmbandpass.toml` (the specification's rows), run on 2026-12-24 with the core drawn: cccii, cccii_q, cap_c1 and cap_c2 are simulated from their extracted netlists (Magic, capacitance only, with each pocket's junction at the kit's pw2dn value at tt), and idac, bias and vref from their schematics with estimated wiring. The last column is the same benches on the schematic of every cell, with no wiring on the drawn cells (`signoff sim ... --schematic --samples 0`, same day), and for the model's rows the model testbench of `signoff run signoff/blocks.toml`, same day. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and 0 C with high capacitance, and ff at 1.98 V and 70 C with low capacitance. Everything is at N = 15 and Q code 2 unless stated.
 
 | figure | typical, extracted | corners, extracted | limit | schematic, all three corners |
@@ -59,13 +61,14 @@ One hand-written SPICE subcircuit a file, in `cells/`.
 | idac | cells/idac.spice | binary-weighted, drain-switched, cascoded sink of N x iref/16 from the bias line |
 | bias | cells/bias.spice | pfet bias line bp (the DAC's load) and cascode line cp |
 | vref | cells/vref.spice | internal level vq, with no load current, and its buffered copy vqx |
-| cccii | cells/cccii.spice | conveyors 1 and 2, X stage at A x I0 with A about 1.4, two Z outputs |
+| cccii | cells/cccii.spice | conveyors 1 and 2, X stage at A x I0 with A about 1.4, Z output z1 and a second Z output split into its top copy z2t and bottom replica z2b |
 | cccii_q | cells/cccii_q.spice | conveyor Q, X stage at A x IQ, IQ/I0 from switched units, one Z output |
 | cap_c1, cap_c2 | cells/cap_c1.spice, cells/cap_c2.spice | MIM arrays of 14/14 um units, bottom plate on vss |
+| outcopy | cells/outcopy.spice | output copy: low-passes each half of conveyor 2's second Z output near 3 f0 and drives `out`, inverted |
 
 The Verilog-A models of the two conveyor cells, for OpenVAF, are `model/cccii.va` and `model/cccii_q.va`. The Python package `model` measures their parameters with block testbenches, writes the model filter and runs it beside the transistor filter. The datasheet describes the model and how to use it.
 
-idac, bias, vref and the top cell carry their estimated wiring as capacitors that say so. cccii, cccii_q, cap_c1 and cap_c2 are drawn, and carry none.
+idac, bias, vref, outcopy and the top cell carry their estimated wiring as capacitors that say so. cccii, cccii_q, cap_c1 and cap_c2 are drawn, and carry none.
 
 ## Layout
 

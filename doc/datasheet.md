@@ -18,6 +18,8 @@ The filter is three current-controlled conveyors and two MIM capacitors in SKY13
 
 ## Where the figures come from
 
+The figures below were made on 2026-12-24 before the quiet vqx level and the output copy (see the note on them) went in, and have not been remade since. For the cells as they are now, the runs at tt, ss_cold and ff_hot of the attempts at the dynamic range row give DR 35.0 to 35.9 dB, THD 0.74 to 0.96%, 0.398 uA at tt and Q 1.96 to 2.08 on the drawn core, and the output is inverted.
+
 Every figure below names its source and its run. Extracted means the drawn core (cccii, cccii_q, cap_c1 and cap_c2 from their Magic extraction, with the pocket junctions at the PDK's value) with idac, bias and vref as schematics. Schematic means every cell as its schematic. Model means the Verilog-A filter of `model/`. The runs are:
 
 | run | what it is |

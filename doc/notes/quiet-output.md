@@ -7,7 +7,7 @@ The filter's dynamic range was 33.0 dB at tt on the schematic (noise testbench, 
 | part | cell | change |
 |---|---|---|
 | vqx level | vref | a 20 pF MIM capacitor on vh, the gate of the vqx follower M1, and a 10 pF MIM capacitor on vq beside its 3.4 pF MOS capacitor |
-| vqx sink | vref | four sink units instead of five (4 I0 instead of 5 I0) |
+| vqx sink | vref | three sink units instead of four |
 | output split | cccii | the second Z output is split into its top copy (z2t) and its bottom replica (z2b), each its own pin |
 | output copy | outcopy (new) | each half of conveyor 2's second Z current drives a diode with a 1.6 pF MIM capacitor on its gate, and a mirror of each diode drives `out` |
 
@@ -17,7 +17,7 @@ Conveyor 1 ties z1, z2t and z2b to vdd, as it tied z1 and z2 before, so its repl
 
 The noise map of the first circuit put 30% of the output noise in vref, most of it reaching the output through vqx and conveyor Q, and scratch runs with only one capacitor confirm where it enters. With 20 pF on vh alone, DR is 35.21 dB. With 20 pF on vq alone it is 34.79 dB, and with both 35.23 dB (each on top of the output copy below). Node vh is the gate of the vqx follower and draws no current, so the capacitor filters the noise of the stack sources, XD3 and the vq diodes with the conductance of XD3 at 3 I0, a pole near 2 kHz at N = 15. That pole scales with I0, so it stays a factor of about 4 below f0 at every code. At f0 the stack's noise on vh falls by about 12 dB. The 10 pF on vq takes a further 0.1 dB from XD3's noise that reaches conveyor 2 through vq.
 
-Start-up and code changes are not slowed by a low-impedance filter of this kind. The stack current of 3 I0 charges both capacitors, 0.9 V on 20 pF and 0.48 V on 10 pF, in about 0.8 ms at N = 15 from a supply ramp, and a diode discharges its node exponentially fast when the code falls. The start-up row reads 0.13 mV (inner against vq after 4 ms at tt). A pseudo-resistor filter would have had a pole far below f0 but a settling time set by leakage, which was the fault of the fourth recorded attempt.
+The stack current of 3 I0 charges both capacitors from a supply ramp. At N = 15 that takes about 1.5 ms, and the start-up row reads 0.13 mV (inner against vq after 4 ms at tt). At N = 1 the stack carries only 1.9 nA, and a scratch transient of the whole filter took 18 ms at tt to settle against 9.4 ms without the capacitors, 20 ms at ss_cold. When the code falls from 15 to 1, vh settles in 4.5 ms (1.05 ms without the capacitors), while `out` settles in 3.1 ms, no slower than before. A pseudo-resistor filter would have had a pole far below f0 but a settling time set by leakage, which was the fault of the fourth recorded attempt. A pseudo-resistor filter would have had a pole far below f0 but a settling time set by leakage, which was the fault of the fourth recorded attempt.
 
 The follower's own noise is not filtered, because vqx must stay a low impedance for conveyor Q's X current. M1 carries 2 I0 and is now the largest single source in vref.
 
@@ -31,7 +31,7 @@ Each half's pole follows its own instantaneous current, so each half is low-pass
 
 ## Where the current comes from
 
-The copy costs 2 I_X (26 nA at N = 15), because each half now flows in its own branch and the mirrors carry a third. One vqx sink unit less saves 9.4 nA. The vqx follower keeps 2 I0 in its shunt pfet instead of 3 I0, so its output impedance rises. Conveyor 1's unused Z copies were not taken out, because they hold the phase margin of its follower loop.
+The copy costs 2 I_X (28.6 nA at N = 15 and tt), because each half now flows in its own branch and the mirrors carry a third. Each vqx sink unit carries about 1.6 I0, so one unit less saves 15 nA. The shunt pfet then carries 2.9 I0, and the output impedance that conveyor Q sees at vqx rises from about 5.5% to 8% of its Rx at f0 (vref testbench, 7.6 to 8.7% over the corners, 10% at most). Conveyor 1's unused Z copies were not taken out, because they hold the phase margin of its follower loop.
 
 ## Budgets at the corners
 
@@ -43,4 +43,14 @@ Scratch runs of the whole change (schematic, N = 15, Q code 2; supply at Q code 
 | ss_cold | 35.78 dB | 0.78% | 0.28%, 0.73% | 0.391 uA |
 | ff_hot | 34.84 dB | 0.89% | 0.70%, 0.55% | 0.404 uA |
 
-At tt the output noise is 96.8 pA rms, of which conveyor 2 holds about 32%, vref 20% (the vqx follower M1 alone 11.5%), conveyor Q 19%, the output copy 15% and conveyor 1 12%. The worst corner for DR is ff_hot, and for THD too. There the second harmonic is 0.70% against 0.23% at tt, because the vqx offset (3.9 mV at ff_hot on the schematic) gives conveyor Q a standing X current that unbalances the X stages. The change leaves ff_hot 2.2 dB short of 37 dB.
+At tt the output noise is 96.8 pA rms, of which conveyor 2 holds about 32%, vref 20% (the vqx follower M1 alone 11.5%), conveyor Q 19%, the output copy 15% and conveyor 1 12%. The worst corner for DR is ff_hot, and for THD too, where the second harmonic is 0.70% against 0.23% at tt. The vqx offset is not its cause, because trimming the offset to zero in a scratch run raised it. The change leaves every corner short of 37 dB, ff_hot by 2.2 dB.
+
+## Known faults of the change
+
+The split bottom replica XMR2 of conveyor 2 has its drain on the pfet diode of the output copy, 0.65 to 1.17 V, far from x, where M4's drain sits. With no cascode it passes 8 to 13% more current than M4 (19% at N = 1, ff_hot), which puts a DC offset of 1.1 nA at tt and 2.2 nA at ff_hot on `out` (2.7 nA with `out` at 0.3 V), and lets the gain at f0 move by 9% with the supply at ss. A cascode on XMR2 with its gate on b cuts the offset to 0.35 nA but takes THD at ss_cold to 0.90%, so the mend still has to be designed.
+
+The nfet half of the output copy has its pole at 26 to 30 kHz and the pfet half at 20.5 to 21.6 kHz, so the even distortion cancels only in part. Without the copy, the sink unit that was taken out would have raised THD to 1.07% at tt, so the THD row now depends on the copy.
+
+Two scratch variants failed and were dropped. Halving conveyor 2's second Z copies and mirroring them out at twice the gain (to save 13 nA) raised the second harmonic to 1.74%, because the half-width replica no longer matched M4. A stack of 2 I0 with 30 pF on both levels did not start up within the 4 ms of the supply testbench (inner 367 mV from vq).
+
+The figures in this section are from scratch runs on the schematic, not from the project's testbenches.
