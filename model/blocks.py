@@ -21,12 +21,12 @@ F_UNIT = 600.0
 # Conveyor 2's second Z output is measured through the output copy, as `out` takes it, so
 # its gain and pole hold the copy's inversion and low-pass.
 POSITIONS = {
-    "x1": {"cell": "cccii", "z": {"z1": "vdd", "z2": "vdd"},
-           "ports": "y x z1 z2 z2 bp cp vdd 0 cccii"},
-    "x2": {"cell": "cccii", "z": {"z1": "vq", "z2": "load"},
-           "ports": "y x z1 z2t z2b bp cp vdd 0 cccii\nxo z2t z2b z2 vdd 0 outcopy"},
-    "xq": {"cell": "cccii_q", "z": {"z": "vq"},
-           "ports": "y x z q0 q1 bp cp vdd 0 cccii_q"},
+    "x1": {"cell": "cccii", "z": {"z1": "vdd", "z2": "vdd"}, "inverted": (),
+           "netlist": "y x z1 z2 z2 bp cp vdd 0 cccii"},
+    "x2": {"cell": "cccii", "z": {"z1": "vq", "z2": "load"}, "inverted": ("z2",),
+           "netlist": "y x z1 z2t z2b bp cp vdd 0 cccii\nxo z2t z2b z2 vdd 0 outcopy"},
+    "xq": {"cell": "cccii_q", "z": {"z": "vq"}, "inverted": (),
+           "netlist": "y x z q0 q1 bp cp vdd 0 cccii_q"},
 }
 
 DECK = """* model block testbench {position} ({cell}) N = {n_code} Q code {q_code}
@@ -120,7 +120,7 @@ def deck(position, n_code, q_code, header, cells):
     text = DECK.format(
         position=position, cell=cell, n_code=n_code, q_code=q_code, header=header, cells=cells,
         tag=tag, n0=n_bits[0], n1=n_bits[1], n2=n_bits[2], n3=n_bits[3], q0=q_bits[0], q1=q_bits[1],
-        ports=POSITIONS[position]["ports"],
+        ports=POSITIONS[position]["netlist"],
         holds="\n".join(HOLD.format(z=z, level=level) for z, level in zs.items()),
         op_vectors=" ".join(f"v({z}) i(v{z}sense)" for z in zs),
         z_currents=" ".join(f"i(v{z}sense)" for z in zs),
@@ -176,7 +176,7 @@ def parameters(folder, position, tag):
     # Z ports: current gain and lag with Z shorted, admittance and feed from Y with X open
     for z in POSITIONS[position]["z"]:
         suffix = z[1:]
-        inverting = "outcopy" in POSITIONS[position]["ports"] and z == "z2"
+        inverting = z in POSITIONS[position]["inverted"]
         alpha, alpha_lag = _lag(tag, f"the current gain to {z}", x_run[f"i(v{z}sense)"], inverting)
         _, z_run = _point(folder, f"{tag}_{z}.dat")
         admittance = z_run[f"i(v{z}sense)"]
