@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac tone thd noise supply step stability model
 
-.PHONY: typical test pytest layout pictures signoff crossings junction-corners table plots behaviour lock pending clean
+.PHONY: typical test pytest layout pictures signoff crossings junction-corners table plots behaviour budget lock pending clean
 
 # run the filter at the typical corner and print its main figures
 typical:
@@ -125,6 +125,21 @@ behaviour: layout
 	@cat build/datasheet/tempco.txt >> build/datasheet/out.txt.part
 	@mv build/datasheet/out.txt.part build/datasheet/out.txt
 	@cat build/datasheet/out.txt
+
+# break the output noise down by block and device group at tt and the worst corner, into build/budget/CORNER.md
+BUDGET_CORNERS := tt ff_hot
+budget: layout
+	@mkdir -p build/budget
+	@for corner in $(BUDGET_CORNERS); do \
+	  run=build/budget/$$corner; \
+	  rm -rf $$run $$run.md; \
+	  echo "== noise_budget at $$corner"; \
+	  signoff sim datasheet/budget.toml noise_budget --corner $$corner --samples 0 -j 1 --out $$run \
+	    > $$run.txt 2>&1 || { cat $$run.txt; exit 1; }; \
+	  grep -qE "^noise_budget $$corner: total_pa=" $$run.txt || { cat $$run.txt; echo "no figures from noise_budget at $$corner"; exit 1; }; \
+	  cp $$run/spec/noise_budget/$$corner/budget.md build/budget/$$corner.md || exit 1; \
+	  grep -E "^noise_budget $$corner:" $$run.txt; \
+	done
 
 # copy the locked limits from the shared folder beside the checkout
 lock:

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
+from . import budget
 from . import loop
 from . import noise as noise_math
 from . import response
@@ -312,6 +313,7 @@ BENCHES = {
     "comparator": comparator,
     "iref_tracking": iref_tracking,
     "switch_on": switch_on,
+    "noise_budget": budget.noise_budget,
 }
 
 
