@@ -17,7 +17,7 @@ Conveyor 1 ties z1, z2t and z2b to vdd, as it tied z1 and z2 before, so its repl
 
 The noise map of the first circuit put 30% of the output noise in vref, most of it reaching the output through vqx and conveyor Q, and scratch runs with only one capacitor confirm where it enters. With 20 pF on vh alone, DR is 35.21 dB. With 20 pF on vq alone it is 34.79 dB, and with both 35.23 dB (each on top of the output copy below). Node vh is the gate of the vqx follower and draws no current, so the capacitor filters the noise of the stack sources, XD3 and the vq diodes with the conductance of XD3 at 3 I0, a pole near 2 kHz at N = 15. That pole scales with I0, so it stays a factor of about 4 below f0 at every code. At f0 the stack's noise on vh falls by about 12 dB. The 10 pF on vq takes a further 0.1 dB from XD3's noise that reaches conveyor 2 through vq.
 
-The stack current of 3 I0 charges both capacitors from a supply ramp. At N = 15 that takes about 1.5 ms, and the start-up row reads 0.13 mV (inner against vq after 4 ms at tt). At N = 1 the stack carries only 1.9 nA, and a scratch transient of the whole filter took 18 ms at tt to settle against 9.4 ms without the capacitors, 20 ms at ss_cold. When the code falls from 15 to 1, vh settles in 4.5 ms (1.05 ms without the capacitors), while `out` settles in 3.1 ms, no slower than before. A pseudo-resistor filter would have had a pole far below f0 but a settling time set by leakage, which was the fault of the fourth recorded attempt. A pseudo-resistor filter would have had a pole far below f0 but a settling time set by leakage, which was the fault of the fourth recorded attempt.
+The stack current of 3 I0 charges both capacitors from a supply ramp. At N = 15 that takes about 1.5 ms, and the start-up row reads 0.13 mV (inner against vq after 4 ms at tt). At N = 1 the stack carries only 1.9 nA, and a scratch transient of the whole filter took 18 ms at tt to settle against 9.4 ms without the capacitors, 20 ms at ss_cold. When the code falls from 15 to 1, vh settles in 4.5 ms (1.05 ms without the capacitors), while `out` settles in 3.1 ms, no slower than before. A pseudo-resistor filter would have had a pole far below f0 but a settling time set by leakage, which was the fault of the fourth recorded attempt.
 
 The follower's own noise is not filtered, because vqx must stay a low impedance for conveyor Q's X current. M1 carries 2 I0 and is now the largest single source in vref.
 
@@ -27,7 +27,7 @@ Conveyor 2's X stage makes a noise voltage that its X terminal turns into a curr
 
 The output copy low-passes each half of the class-AB Z current before it reaches `out`. The top copy of conveyor 2 (a pfet, sourcing I_top) drives an nfet diode XDN, and the bottom replica (an nfet, sinking I_bot) drives a pfet diode XDP. A MIM capacitor on each diode's gate gives each half a pole of I_X / (n UT C), about 25 kHz at N = 15, and it scales with I0, so it tracks f0 at every code and, through UT, over temperature. Mirrors of the two diodes drive `out`, the nfet one sinking and the pfet one sourcing, so `out` carries LP(I_bot) - LP(I_top). The output is therefore conveyor 2's X current inverted and low-passed. The comparator sees the same magnitude, and the inversion is given in the datasheet.
 
-Each half's pole follows its own instantaneous current, so each half is low-passed with a little distortion. The two halves are the same waveform half a period apart, so the even part cancels at `out` as far as the nfet and pfet halves match, and the odd part adds. The capacitor sets the trade: 1.5 pF gave DR 33.59 dB and THD 0.79%, 2 pF 33.78 dB and 0.86%, 3 pF 33.95 dB and 0.97%, against 33.04 dB and 0.81% without the copy (all without the vqx changes). The copy's own noise is the white shot noise of its two mirror devices, which replaces that of conveyor 2's Z copy. Long devices (L = 6 um) keep its flicker noise down.
+Each half's pole follows its own instantaneous current, so each half is low-passed with a little distortion. The two halves are the same waveform half a period apart, so the even part cancels at `out` as far as the nfet and pfet halves match, and the odd part adds. The capacitor sets the trade: 1.5 pF gave DR 33.59 dB and THD 0.79%, 2 pF 33.78 dB and 0.86%, 3 pF 33.95 dB and 0.97%, against 33.04 dB and 0.81% without the copy (all without the vqx changes). The copy adds noise of its own rather than replacing that of conveyor 2's Z copy. Its four devices hold 13% of the output noise power at tt, the nfet mirror alone 7.5% (most of it above 20 kHz, because the mirror's own noise reaches `out` unfiltered), and conveyor 2's split replica and top copy, which still carry the second Z current into the copy, add another 3.8% in band. Net of its own noise, the copy buys about 0.8 dB of dynamic range for 28.5 nA of supply current (device-by-device .noise of the drawn core at tt, N = 15, Q code 2). Long devices (L = 6 um) keep its flicker noise down.
 
 ## Where the current comes from
 
