@@ -107,6 +107,35 @@ def supply(folder):
     return [("idd_ua", current * 1e6), ("settle_mv", offset * 1e3)]
 
 
+STARTUP_BAND = 0.1e-9
+STARTUP_HOLD = 10e-3
+LEVEL_FLOOR = 0.2
+
+
+def startup(folder):
+    path, settings = _stimulus(folder)
+    table = read_table(folder / "startup.dat")
+    stop = setting(settings, "stop", path)
+
+    # A filter whose bias never came up holds inner on vq at ground, with a quiet output.
+    level = float(np.interp(stop, table.scale, table[LEVEL]))
+    if level < LEVEL_FLOOR:
+        raise MeasureError(f"{table.path}: vq is {level * 1e3:.3g} mV at {stop:.6g} s, so the filter never started")
+
+    # settle inner on vq, then the output on its final current
+    final = transient.average(table.scale, table[OUTPUT], stop - LAST_WINDOW, stop)
+    try:
+        inner = transient.settling_time(table.scale, table[INNER] - table[LEVEL], 0, stop, SETTLE_BAND)
+        output = transient.settling_time(table.scale, table[OUTPUT] - final, 0, stop, STARTUP_BAND)
+    except MeasureError as error:
+        raise MeasureError(f"{table.path}: {error}") from None
+    settle = max(inner, output)
+    if settle > stop - STARTUP_HOLD:
+        raise MeasureError(f"{table.path}: the filter settles only {(stop - settle) * 1e3:.3g} ms before the end")
+    return [("startup_ms", settle * 1e3), ("inner_ms", inner * 1e3), ("output_ms", output * 1e3),
+            ("output_na", final * 1e9)]
+
+
 def tone(folder):
     frequency, path, settings = _tuned_frequency(folder)
     table = read_table(folder / "tone.dat")
@@ -305,6 +334,7 @@ BENCHES = {
     "thd": thd,
     "noise": noise,
     "supply": supply,
+    "startup": startup,
     "tone": tone,
     "overload": overload,
     "code_change": code_change,

@@ -1,6 +1,7 @@
 """Command-line tests on made-up run folders."""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -214,6 +215,23 @@ def test_supply_takes_the_largest_offset(tmp_path, sign):
 def test_supply_with_inner_stuck_low(tmp_path):
     supply_record(tmp_path, lambda time: -0.6 * np.ones(len(time)))
     assert figures(run("supply", tmp_path))["settle_mv"] == pytest.approx(600.0)
+
+
+def test_startup_takes_the_later_of_inner_and_output(tmp_path):
+    # inner is 50 mV off at 3 ms, the output 2 nA off at 4 ms, both decaying with 1 ms
+    shutil.copytree(ROOT / "tests" / "cases" / "startup", tmp_path, dirs_exist_ok=True)
+    values = figures(run("startup", tmp_path))
+    assert values["inner_ms"] == pytest.approx(3 + np.log(10), abs=0.02)
+    assert values["output_ms"] == pytest.approx(4 + np.log(20), abs=0.02)
+    assert values["startup_ms"] == values["output_ms"]
+    assert values["output_na"] == pytest.approx(0.1, rel=1e-6)
+
+    # cut the same record short of the 10 ms hold
+    write_settings(tmp_path / "stimulus.txt", stop=12e-3)
+    result = run("startup", tmp_path)
+    assert result.returncode == 1
+    assert "settles only" in result.stderr
+    assert result.stdout == ""
 
 
 def test_tone_gain_and_rejection(tmp_path):
