@@ -17,6 +17,10 @@ xcode n0 n1 n2 n3 q0 q1 supply code_sequence n_first={n_first} q_first={q_code}
 + t_third={t_third} n_third={n_third} q_third={q_code}
 .option noinit
 
+* Gear integration, because a trapezoidal step cut short at a code edge rang on
+* the output by 7 nA, past the comparator threshold, one sample before the edge.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -30,6 +30,14 @@ XD3 vh vh vq vq sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58
 * vh filter, a pole near f0/4 against XD3's conductance at every code
 XCH vh vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
+* start-up charger
+* A quarter unit pulls start up against a copy of half a vq finger. While vq is more
+* than about 25 mV below its level, start rises and the follower XSF charges vh from
+* vdd. Once vq is there, start sits a few mV above vss and XSF only leaks.
+XSR start bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSM start vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSF vdd start vh vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * local nfet line
 XPN nb bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XNB nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -63,4 +71,5 @@ CWVQ vq vss 10f
 CWVQX vqx vss 10f
 CWFB fb vss 5f
 CWVH vh vss 5f
+CWST start vss 2f
 .ends
