@@ -53,10 +53,12 @@ XMT2 tm2 t vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd
 XMTC2 z2t cp tm2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * bottom replicas of M4
-* A replica matches M4 only with its drain near x, and a cascode that holds it there
-* needs its Z node 4 UT above x. At ff_hot that leaves inner 0.12 V short and out
-* 0.11 V short of the 0.45 V that the comparator may hold it at, so the replicas have
-* no cascode.
+* A replica matches M4 only with its drain near x. Z1 sits near x in the filter, so MR1
+* has no cascode. MR2 sinks from the output copy's pfet diode, 0.65 to 1.18 V, and passed
+* 2 to 19% more than M4 there. MRC2, a copy of M3 in pocket x with its gate on b, now
+* holds MR2's drain at x, because at the standing current it drops exactly the VGS of
+* M3. It keeps 0.1 V of VDS at ss_cold and 0.7 V at ff_hot.
 XMR1 z1 x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
-XMR2 z2b x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
+XMR2 r2 x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
+XMRC2 z2b b r2 x sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
 .ends

@@ -40,12 +40,14 @@ mos PLC pfet 8 1 1 $x [expr {[top PBC] + 0.5}] 1 viasrc 100
 
 # place pocket m above pocket d and pocket x above pocket m, right of the cascodes
 # and clear of their n-well, each with dummies as in the loop row
+# MRC2 shares pocket x with M3, so that its source sits at x like the drain of M4. Their
+# fingers alternate about the row's centre, each centroid within a sixth of a pitch of it.
 set xm [expr {[right PBC] + 5.0}]
 set y [expr {[lindex $dnw_d 3] + 6.3}]
 set x [finger_row [expr {$xm + $g}] [expr {$y + $g}] {DM1 MD1 MD1 MD1 DM2}]
 set dnw_m [list $xm $y [expr {$x + $g}] [expr {[top DM1] + $g}]]
 set y [expr {[lindex $dnw_m 3] + 6.3}]
-set x [finger_row [expr {$xm + $g}] [expr {$y + $g}] {DX1 M3 M3 M3 DX2}]
+set x [finger_row_floating [expr {$xm + $g}] [expr {$y + $g}] {DX1 M3 MRC2 M3 MRC2 MRC2 M3 DX2} MRC2]
 set dnw_x [list $xm $y [expr {$x + $g}] [expr {[top DX1] + $g}]]
 
 # draw the deep n-wells with their n-well rings
@@ -69,7 +71,6 @@ foreach {name w l nf} {MTC1 6 1 1 MT1 6 1.5 1 MT0 6 1.5 1 MTC0 6 0.5 4 MT2 6 1.5
     set x [expr {[right $name] + 0.5}]
 }
 set xt [sx MTC0 2]
-if {$xt < [sx M3_1 0] || $xt > [sx M3_3 0]} {error "MTC0 is not over the drains of M3"}
 
 # place XCF right of pocket m
 set xcf_x [expr {[lindex $dnw_m 2] + 1.5}]
@@ -87,23 +88,34 @@ foreach {a b} {MTC1 MT1 MT1 MT0 MT0 MTC0 MTC0 MT2 MT2 MTC2} {
 
 # wire the loop row: drains up to their tracks, diodes strapped over the source stripe,
 # x gates on a metal2 bus and y gates down to a lane under pocket d
-set loop_nets {M1A {f y} M1B {f y} MD2 {m m} M4 {x x} MR1 {z1 x} MR2 {z2b x}}
+set loop_nets {M1A {f y} M1B {f y} MD2 {m m} M4 {x x} MR1 {z1 x} MR2 {r2 x}}
 set yf [expr {[top DL] + 0.66}]
 set yz1 [expr {$yf + 0.7}]
 set yz2 [expr {$yf + 1.4}]
 set yx [expr {$yf + 2.1}]
 set ymt [expr {$yf + 2.8}]
-set loop_track [dict create f $yf z1 $yz1 z2b $yz2 x $yx m $ymt]
+set loop_track [dict create f $yf z1 $yz1 r2 $yz2 x $yx m $ymt]
 wire_loop_row $row $loop_nets $loop_track
 
-# join the fingers of MD1 and M3, each MD1 finger strapped as a diode
+# join the fingers of MD1, each strapped as a diode
 foreach name {MD1_1 MD1_2 MD1_3} {
     gate_bar $name [expr {[sx $name 1] + 0.115}]
     vwire m1 [sx $name 1] [d $name gy] [drain_y $name] 0.23
 }
 drain_bar MD1_1 [sx MD1_1 0] [sx MD1_3 1]
-drain_bar M3_1 [sx M3_1 0] [sx M3_3 0]
+
+# join the fingers of pocket x: one gate bar (b), and metal2 tracks across the stripes for
+# the drains of M3 (t), the drains of MRC2 (z2b) and the sources of MRC2 (r2)
 hwire m1 [expr {[gx M3_1 0] - 0.73}] [expr {[gx M3_3 0] + 0.73}] [d M3_1 gy] 0.23
+set yr2 [expr {[d M3_1 dbot] + 0.8}]
+set yz2b [expr {[d M3_1 cy] + 0.0}]
+set yt [expr {[d M3_1 dtop] - 0.8}]
+foreach {names k ty} {{M3_1 M3_2 M3_3} 0 yt {MRC2_1 MRC2_2 MRC2_3} 0 yz2b {MRC2_1 MRC2_2 MRC2_3} 1 yr2} {
+    foreach name $names {via1 [sx $name $k] [set $ty]}
+}
+hwire m2 [sx M3_1 0] [sx M3_3 0] $yt 0.3
+set xz2b [expr {[right DX2] + 1.0}]
+hwire m2 [sx MRC2_1 0] $xz2b $yz2b 0.3
 
 # run the loop row nets to the right along their tracks
 set xf [sx PBC 0]
@@ -112,7 +124,8 @@ set xz2 [sx MTC2 0]
 set xb [expr {$xm - 1.9}]
 set x_riser [d DM2 cx]
 set m_riser [d MD1_2 cx]
-foreach {signal xend} [list f [d M1S cx] z1 $xz1 z2b $xz2 x $x_riser m $m_riser] {
+set xr2 [expr {$xm - 0.9}]
+foreach {signal xend} [list f [d M1S cx] z1 $xz1 r2 $xr2 x $x_riser m $m_riser] {
     set ends [list {*}$drains($signal) $xend]
     hwire m2 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] [dict get $loop_track $signal] 0.3
 }
@@ -128,6 +141,12 @@ mcon $m_riser [bottom MD1_2]
 via1 $x_riser $yx
 vwire m1 $x_riser $yx [bottom DX2] 0.23
 mcon $x_riser [bottom DX2]
+
+# take r2 from its loop row track up to the MRC2 sources on metal3, left of pocket m
+via2 $xr2 $yz2
+vwire m3 $xr2 $yz2 $yr2 0.4
+via2 $xr2 $yr2
+hwire m2 $xr2 [sx MRC2_3 1] $yr2 0.3
 
 # connect f to the M1S gate, the PBC drain and the top plate of XCF
 vwire m1 [d M1S cx] [d M1S gy] $yf 0.23
@@ -206,7 +225,7 @@ hwire m2 [sx MT0 0] [sx MTC0 3] $ytm 0.3
 foreach {name k} {MT0 0 MTC0 1 MTC0 3} {via1 [sx $name $k] $ytm}
 
 # join the MTC0 drains and the mirror gates (t) on a metal2 bar across the row, and take
-# one MTC0 drain straight down to the drains of M3
+# one MTC0 drain down to the drains of M3 with a jog on metal2 above pocket x
 set ytd [expr {[d MTC0 dbot] + 1.8}]
 hwire m2 [gx MT1 0] [gx MT2 0] $ytd 0.3
 foreach k {0 2 4} {via1 [sx MTC0 $k] $ytd}
@@ -214,11 +233,16 @@ foreach name {MT1 MT0 MT2} {
     vwire m1 [gx $name 0] [d $name gy] $ytd 0.23
     via1 [gx $name 0] $ytd
 }
-vwire m1 $xt [drain_y M3_1] [d MTC0 dbot] 0.23
+set yj [expr {[lindex $dnw_x 3] + 1.6}]
+vwire m1 $xt $yj [d MTC0 dbot] 0.23
+via1 $xt $yj
+hwire m2 [sx M3_1 0] $xt $yj 0.3
+via1 [sx M3_1 0] $yj
+vwire m1 [sx M3_1 0] [expr {[drain_end M3_1] - 0.3}] $yj 0.23
 
 # take the z1 cascode drain down to its loop row track, and the z2t drain out on metal3
-# The second Z output leaves as two pins, its top copy (z2t) and its bottom replica on
-# the z2b track, so that the output copy can low-pass each half on its own.
+# The second Z output leaves as two pins, its top copy (z2t) and its bottom replica's
+# cascode drain (z2b), so that the output copy can low-pass each half on its own.
 foreach {name xz} [list MTC1 $xz1 MTC2 $xz2] {
     drain_out $name 0 $y3
     via1 $xz $y3
@@ -246,7 +270,10 @@ vwire m3 $xcp [d PBC gy] $ycp 0.4
 # tie vdd rails round the array to the deep n-well rings, the mirror and the right edge
 set xv [expr {[right M1S] + 0.8}]
 set yrs [list [expr {[lindex $dnw_m 1] + 4.0}] [expr {[lindex $dnw_x 1] + 4.0}]]
-vdd_ties $xv -0.5 {1.0 36.43} $yrs
+vdd_ties $xv -0.5 {1.0 36.43} [lindex $yrs 0]
+set ntap_x [expr {[lindex $dnw_x 2] + 0.03}]
+mcon $ntap_x [lindex $yrs 1]
+hwire m1 $ntap_x $xv [lindex $yrs 1] 0.23
 vwire m1 -0.35 $array_y $array_y2 0.3
 vwire m1 $xv [lindex $yrs 0] $array_y2 0.3
 set xmv [expr {[left MT0] + 0.5}]
@@ -269,7 +296,7 @@ pin y metal1 -0.3 -0.9 1
 pin x metal2 [expr {[lindex $drains(x) 0] + 0.5}] $yx 2
 pin z1 metal3 $xz1 [expr {$y3 - 1.0}] 3
 pin z2t metal3 $xz2 [expr {$y3 - 1.0}] 4
-pin z2b metal2 [expr {$xz2 - 0.5}] $yz2 5
+pin z2b metal2 $xz2b $yz2b 5
 pin bp metal1 [d U1_0 cx] [expr {([d U1_1 gy] + [d U2_1 gy]) / 2}] 6
 pin cp metal3 $xcp [expr {$ycp - 2.0}] 7
 pin vdd metal1 0.0 $array_y2 8

@@ -244,3 +244,26 @@ proc vdd_ties {xv bottom_x1 top_xs right_ys} {
         hwire m1 $ntap_right $xv $yr 0.23
     }
 }
+
+# place a row like finger_row, but leave the sources of the devices in floating off the
+# ring, with metal1 on them for a via, and return its right end
+proc finger_row_floating {x y devices floating} {
+    global finger_count placed
+    foreach device $devices {
+        if {[string match D* $device]} {
+            dummy $device $x $y
+            set name $device
+        } elseif {$device in $floating} {
+            set name ${device}_[incr finger_count($device)]
+            mos $name nfet 4 1.5 1 $x $y 0 viasrc 100
+            lappend placed $name
+        } else {
+            set name ${device}_[incr finger_count($device)]
+            mos $name nfet 4 1.5 1 $x $y 0
+            sources_to_ring $name
+            lappend placed $name
+        }
+        set x [right $name]
+    }
+    return $x
+}
