@@ -5,15 +5,32 @@
 * capacitor, a pole of I_X / (n UT C) near 3 f0 that scales with I0. The two halves are
 * one waveform half a period apart, so the even distortion of the moving pole cancels.
 
+* Every diode and mirror is a self-cascode: the short lower device holds the long upper
+* one at about 3 UT of VDS, so the mirror's current no longer follows the voltage on out,
+* nor vdd through the pfet half. A plain pfet mirror passed 2 to 5% more than its diode
+* and 9 pA per 10 mV of vdd at N = 15, which left 58 dB of supply rejection at 1 kHz.
+
+* The mirrors have 9 fingers against the diodes' 8, a gain of 9/8 that makes up the
+* poles' loss at f0 and brings the gain at f0 above 1.7 at every corner. A ratio of
+* widths on single fingers missed 9/8 by 0.8% in one half and 1.7% in the other.
+
 * top half, sourced by the top copy, sinks at out
-XDN zt zt vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDNA qdn zt vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 nf=8 as=0.725 ad=0.58 ps=7.9 pd=6.32
+XDNB zt zt qdn vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=8 as=0.725 ad=0.58 ps=7.9 pd=6.32
 XCN zt vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XMN out zt vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNA qmn zt vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=6 nf=9 as=0.725 ad=0.725 ps=7.9 pd=7.9
+XMNB out zt qmn vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 nf=9 as=0.725 ad=0.725 ps=7.9 pd=7.9
 
 * bottom half, sunk by the bottom replica, sources into out
-XDP zb zb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* The pfet half's pole, 18 to 20 kHz at N = 15, is left below the nfet half's, 25 to
+* 26 kHz. With the two poles equal (either capacitor changed) the second harmonic at
+* ff_hot rose from 0.6% to 1.3%, so the pfet half's lag offsets one that the halves
+* bring from the conveyor.
+XDPA qdp zb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32
+XDPB zb zb qdp vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32
 XCP vdd zb sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XMP out zb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPA qmp zb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=6 nf=9 as=1.45 ad=1.45 ps=12.9 pd=12.9
+XMPB out zb qmp vdd sky130_fd_pr__pfet_01v8 w=9 l=1.5 nf=9 as=1.45 ad=1.45 ps=12.9 pd=12.9
 
 * wire estimates until drawn
 CWZT zt vss 10f

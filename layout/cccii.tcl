@@ -108,7 +108,7 @@ drain_bar MD1_1 [sx MD1_1 0] [sx MD1_3 1]
 # the drains of M3 (t), the drains of MRC2 (z2b) and the sources of MRC2 (r2)
 hwire m1 [expr {[gx M3_1 0] - 0.73}] [expr {[gx M3_3 0] + 0.73}] [d M3_1 gy] 0.23
 set yr2 [expr {[d M3_1 dbot] + 0.8}]
-set yz2b [expr {[d M3_1 cy] + 0.0}]
+set yz2b [d M3_1 cy]
 set yt [expr {[d M3_1 dtop] - 0.8}]
 foreach {names k ty} {{M3_1 M3_2 M3_3} 0 yt {MRC2_1 MRC2_2 MRC2_3} 0 yz2b {MRC2_1 MRC2_2 MRC2_3} 1 yr2} {
     foreach name $names {via1 [sx $name $k] [set $ty]}
