@@ -70,4 +70,4 @@ MRC2 has 0.1 V of VDS at ss_cold (z2b at 0.65 V against x at 0.55 V), about 4 UT
 
 ## Mismatch
 
-Over 10 mismatch samples at ff_hot (`signoff sim signoff/calmbandpass.toml thd --corner ff_hot --samples 10`, 2026-12-24), THD spreads from 0.57% to 1.18% with a sigma of 0.24%, and three samples exceed 1%. In those three the second harmonic is 0.84 to 1.01% and the third 0.59 to 0.76%, so the spread comes from the even distortion that the two halves fail to cancel.
+Over 10 mismatch samples at ff_hot (`signoff sim signoff/calmbandpass.toml thd --corner ff_hot --samples 10`, 2026-12-24), THD spreads from 0.57% to 1.18% with a sigma of 0.24%, and three samples exceed 1%. In those three the second harmonic is 0.84 to 1.01% and the third 0.59 to 0.76%, so the spread comes from the even distortion that the two halves fail to cancel. With the same seeds, commit 162034d spread from 0.62% to 1.59% with a sigma of 0.35%, six samples above 1%.
