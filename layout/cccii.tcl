@@ -16,9 +16,9 @@ set x [finger_row $g $g [list DL {*}$loop_order DR]]
 set row $placed
 
 # place XCB beside the row, its ring joined to the row's along the bottom
-# XCB is drawn as two fingers of w 5, so pocket d is only 1 um taller than the row needs.
-mos XCB nfet 5 10 2 [expr {$x + 0.6}] $g 1 viadrn 0
-sources_to_ring XCB {0 1 2}
+# XCB is drawn as four fingers of w 5, so pocket d is only 1 um taller than the row needs.
+mos XCB nfet 5 20 4 [expr {$x + 0.6}] $g 1 viadrn 0
+sources_to_ring XCB {0 1 2 3 4}
 gate_bar XCB
 rect li [right DR] [expr {$g - 0.085}] [left XCB] [expr {$g + 0.085}]
 set dnw_d [list 0 0 [expr {[right XCB] + $g}] [expr {[top XCB] + $g}]]

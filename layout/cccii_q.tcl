@@ -29,8 +29,9 @@ set drain_track [dict create f $yf z $yz x $yx m $ym]
 wire_loop_row $row $row_nets $drain_track
 
 # XCB beside the row; its ring stays clear of the dummy's because the two differ in height
-mos XCB nfet 10 10 1 [expr {$x + 0.6}] $g 1 viadrn 0
-sources_to_ring XCB {0 1}
+mos XCB nfet 10 20 2 [expr {$x + 0.6}] $g 1 viadrn 0
+sources_to_ring XCB {0 1 2}
+gate_bar XCB
 
 # join XCB's ring to the row's in li, or only the p-well carries d between them
 hwire li [right DR] [left XCB] [bottom XCB] 0.17
