@@ -249,3 +249,143 @@ supply ripple.
      - The wrdata reader refuses a repeated scale point and names the file
        and line.
      - The measurement tests (pytest).
+
+Review of the quiet output path
+-------------------------------
+
+The first attempt of the quiet design (20 pF on vh, 10 pF on vq, the split
+second Z output and the output copy) was reviewed twice after it was built:
+once from the specification and the change alone, and once by running the
+landed cells as a user would. Rows Q1 to Q9 keep both reviews' cases. Figures
+in the last column come from ``signoff run signoff/blocks.toml`` (schematic)
+and ``signoff sim signoff/calmbandpass.toml`` (drawn core), 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With no input ``out`` sources 1.1 nA at tt and 2.2 nA at ff_hot
+       (26% of the output for 0.5 I0), spread to 4.1 nA over mismatch, and
+       follows vdd (47 dB of rejection at 1 kHz). Conveyor 2's split
+       replica has its drain on the copy's pfet diode, far from x.
+     - serious
+     - A cascode MRC2, a copy of M3 in pocket x, holds the replica's drain
+       at x, and the copy's diodes and mirrors are self-cascodes. See the
+       note on the standing current at the output.
+     - ``out_standing`` (0.86 to 2.69%), ``out_standing_n1`` (1.33 to
+       3.83%), ``supply_rejection`` (71.9 to 75.5 dB) and
+       ``comparator_quiet_mismatch`` (no decision in 10 samples at
+       ff_hot), blocks rows.
+   * - Q2
+     - The 30 pF on vh and vq doubled every switch-on: 19.2 ms from the
+       supply ramp at N = 1 at tt, 21.3 ms at ss_cold, and the
+       datasheet's switch-on testbench stopped on a drifting idle current.
+       The slow levels also raised the decay ratio at ss_cold to 0.144.
+     - serious
+     - A start-up charger drives vh from vdd while vq is below its level
+       and leaks once it is there. The switch-on testbench integrates with
+       Gear. See the note on level start-up.
+     - ``startup_n1`` (8.1 to 10.3 ms, limit 12 ms, blocks row);
+       ``step.decay_ratio`` (0.0014 to 0.0038); ``make behaviour`` runs
+       through.
+   * - Q3
+     - The copy's poles at 2.3 to 3.4 f0 cost gain: 1.643 after overload at
+       ss_cold against the row's 1.6.
+     - moderate
+     - The output mirrors have a gain of 9/8 in whole fingers. The poles
+       were left unequal, because equal poles raised the second harmonic at
+       ff_hot from 0.6 to 1.3%.
+     - ``overload_gain`` (1.78 to 1.82), ``tone.gain_f0`` (1.82 to 1.86,
+       drawn core).
+   * - Q4
+     - At ff_hot 6 of 10 mismatch samples exceed 1% of THD, while the THD
+       row holds only for the nominal part.
+     - moderate
+     - The replica's excess was the largest part of the imbalance and is
+       gone (Q1). The spread is printed in every run.
+     - ``thd_mismatch_stretch`` (stretch row, calmbandpass
+       configuration).
+   * - Q5
+     - The note on the quiet vqx level said that the copy's noise replaces
+       that of conveyor 2's Z copy. The copy holds 13% of the output noise
+       and nets about 0.8 dB for 28.5 nA.
+     - minor
+     - The note is corrected.
+     - ``make budget``, which gives each block's and device group's share.
+   * - Q6
+     - The first attempt leaves DR 1.5 to 2.0 dB short of 37 dB at every
+       corner.
+     - serious
+     - Two further attempts and the analysis of what bounds the row, in the
+       attempts at the dynamic range row. The row stays open.
+     - ``noise.dr_db`` (35.59 dB at ff_hot, open).
+   * - Q7
+     - The 100 x 100 um and 70 x 70 um MIM capacitors of vref exceed the
+       kit generator's 30 um.
+     - minor
+     - Not mended yet. vref is still a schematic, and both capacitors
+       will be drawn as arrays of units when it is drawn.
+     - None yet.
+   * - Q8
+     - The second harmonic at ff_hot does not come from the vqx offset, and
+       the copy's halves have unequal poles.
+     - minor
+     - With Q1 mended it fell from 0.79 to 0.25% (attempt 6).
+     - ``thd.thd_pct`` at ff_hot (0.63%, drawn core).
+   * - Q9
+     - The reviewed copy of the output copy lacked junction areas.
+     - minor
+     - The committed cell has them on every device.
+     - The cell file.
+
+Review of the level-up decoupling
+---------------------------------
+
+The second attempt at the dynamic range row (XCB 20/20 um in every
+conveyor) was reviewed before it was built, from the specification and the
+change alone, on the schematic and on a stand-in for the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - After N falls from 15 to 1 at Q code 2 the output peaks at 4.45 nA
+       at tt and 5.33 nA at ff_hot (1.68 and 2.23 nA before), above the
+       comparator's 4 nA threshold for 46 to 70 us, because b takes longer
+       to fall.
+     - moderate
+     - Kept. The datasheet gives the time for which the comparator must be
+       ignored after a code change, from the switch-on testbench.
+     - ``make behaviour`` (switch_on, the down change).
+   * - X2
+     - The follower loops' phase margin nears 45 degrees once pocket d
+       grows (46.1 degrees at the ss_cap_low crossing on a stand-in).
+     - moderate
+     - XCB is drawn and extracted. The drawn pocket d holds 317 fF
+       (cccii) and 324 fF (cccii_q).
+     - ``stability.pm_deg`` (47.1 to 49.8 degrees at the sign-off
+       corners, drawn core); the crossings were run once by hand.
+   * - X3
+     - THD at N = 1 rises by about 0.13% on a row that is already open.
+     - minor
+     - None. With the output path mended the row reads 1.23 to 1.34%.
+     - ``thd_n1`` (open, blocks row).
+   * - X4
+     - Margins shrink at the slow corners: THD at ss_cold, Q at code 3,
+       and the gain after overload.
+     - minor
+     - None, every row is met.
+     - ``thd.thd_pct`` 0.97% at ss_cold (drawn core); ``q_code3`` 3.07
+       and ``overload_gain`` 1.78 at ss_cold (blocks rows).
