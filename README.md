@@ -2,7 +2,7 @@
 
 calmbandpass is a second-order current-mode bandpass filter for the always-on vibration channel of a machine-condition sensor chip, in SKY130. It takes the signal current of a piezoelectric MEMS accelerometer and hands a bandpass-filtered current to a current comparator. The centre frequency tunes from 0.6 to 9 kHz in proportion to one bias current I0 = N x 0.625 nA, set by a 4-bit code N, and Q is set by a 2-bit code. The filter draws about 0.4 uA from 1.8 V and has no resistor.
 
-Three second-generation current-controlled conveyors (CCCII) and two MIM capacitors make a parallel resonator at the input node `in`. Conveyors 1 and 2 and C2 form a gyrated inductor, and conveyor Q is wired as a negative conductance that sets Q = 1/(2 - IQ/I0). The output is conveyor 2's X current, copied out of its second Z terminal. Each conveyor's class-AB input is an all-NMOS translinear loop in weak inversion around a flipped voltage follower, with every loop device in its own deep-n-well pocket and its bulk on its source, so Rx = n UT / 2 I_X is linear in 1/I0 over the whole tuning range. The filter follows the frequency-agile bandpass of Lakys, Godara and Fabre as presented in H. Kuntman, "Second-Generation Current Controlled Conveyor (CCCII)" (section on filter realizations), moved from bipolar transistors to MOS in weak inversion.
+Three second-generation current-controlled conveyors (CCCII) and two MIM capacitors make a parallel resonator at the input node `in`. Conveyors 1 and 2 and C2 form a gyrated inductor, and conveyor Q is wired as a negative conductance that sets Q = 1/(2 - IQ/I0). The output is conveyor 2's X current, copied out of its second Z terminal and low-passed near 3 f0, half by half, in the output copy, which hands it to `out` inverted. Each conveyor's class-AB input is an all-NMOS translinear loop in weak inversion around a flipped voltage follower, with every loop device in its own deep-n-well pocket and its bulk on its source, so Rx = n UT / 2 I_X is linear in 1/I0 over the whole tuning range. The filter follows the frequency-agile bandpass of Lakys, Godara and Fabre as presented in H. Kuntman, "Second-Generation Current Controlled Conveyor (CCCII)" (section on filter realizations), moved from bipolar transistors to MOS in weak inversion.
 
 ```
  iref  n3..n0                                  q1 q0
@@ -10,10 +10,12 @@ Three second-generation current-controlled conveyors (CCCII) and two MIM capacit
 +--v-----v--+ bp  +--------+ bp cp       +-------v------+
 |   idac    |---->|  bias  |------+----->|   cccii_q    |  y=in  x=vqx  z=in
 +-----------+     +--------+      |      +--------------+
-                                  +----->  X1 cccii  y=inner  x=in  z1,z2=vdd
-  sensor current -> in            +----->  X2 cccii  y=vq     x=in  z1=inner  z2=out
-  C1 on in, C2 on inner           +----->  vref: vq (quiet), vqx (buffered)
-                                                       out ---> comparator input
+                                  +----->  X1 cccii  y=inner  x=in  z1,z2t,z2b=vdd
+  sensor current -> in            +----->  X2 cccii  y=vq     x=in  z1=inner  z2t,z2b
+  C1 on in, C2 on inner           +----->  vref: vq (quiet), vqx (buffered)      |
+                                                                                 v
+                                                    XO outcopy: low-pass of each half,
+                                                    mirrored 9/8, out ---> comparator input
 ```
 
 ## Results
@@ -61,10 +63,10 @@ One hand-written SPICE subcircuit a file, in `cells/`.
 | idac | cells/idac.spice | binary-weighted, drain-switched, cascoded sink of N x iref/16 from the bias line |
 | bias | cells/bias.spice | pfet bias line bp (the DAC's load) and cascode line cp |
 | vref | cells/vref.spice | internal level vq, with no load current, and its buffered copy vqx |
-| cccii | cells/cccii.spice | conveyors 1 and 2, X stage at A x I0 with A about 1.4, Z output z1 and a second Z output split into its top copy z2t and bottom replica z2b |
+| cccii | cells/cccii.spice | conveyors 1 and 2, X stage at A x I0 with A about 1.4, Z output z1 and a second Z output split into its top copy z2t and its cascoded bottom replica z2b |
 | cccii_q | cells/cccii_q.spice | conveyor Q, X stage at A x IQ, IQ/I0 from switched units, one Z output |
 | cap_c1, cap_c2 | cells/cap_c1.spice, cells/cap_c2.spice | MIM arrays of 14/14 um units, bottom plate on vss |
-| outcopy | cells/outcopy.spice | output copy: low-passes each half of conveyor 2's second Z output near 3 f0 and drives `out`, inverted |
+| outcopy | cells/outcopy.spice | output copy: low-passes each half of conveyor 2's second Z output near 3 f0 and drives `out`, inverted, through self-cascoded mirrors with a gain of 9/8 |
 
 The Verilog-A models of the two conveyor cells, for OpenVAF, are `model/cccii.va` and `model/cccii_q.va`. The Python package `model` measures their parameters with block testbenches, writes the model filter and runs it beside the transistor filter. The datasheet describes the model and how to use it.
 
@@ -76,17 +78,18 @@ Each drawn cell is a short Magic Tcl script in `layout/`, which places the kit's
 
 | cell | script | size | area | extracted capacitance | row on the cell alone |
 |---|---|---|---|---|---|
-| cccii | layout/cccii.tcl | 89.9 x 53.4 um | 4803 um2 | 857 fF | Rx at N = 15: 1.375 to 1.598 MOhm over the three corners (1.450 at tt) |
-| cccii_q | layout/cccii_q.tcl | 83.2 x 67.7 um | 5636 um2 | 1025 fF | Rx at N = 15: 0.927 to 1.075 MOhm (0.976 at tt) |
-| cap_c1 | layout/cap_c1.tcl | 144.0 x 96.0 um | 13824 um2 | 401 fF | C: 8.96 to 11.48 pF (10.18 pF at tt) |
+| cccii | layout/cccii.tcl | 150.5 x 53.4 um | 8040 um2 | 1156 fF | Rx at N = 15: 1.375 to 1.598 MOhm over the three corners (1.450 at tt) |
+| cccii_q | layout/cccii_q.tcl | 113.5 x 67.7 um | 7687 um2 | 1224 fF | Rx at N = 15: 0.927 to 1.075 MOhm (0.976 at tt) |
+| cap_c1 | layout/cap_c1.tcl | 144.0 x 96.0 um | 13824 um2 | 395 fF | C: 8.60 to 11.02 pF (9.77 pF at tt) |
 | cap_c2 | layout/cap_c2.tcl | 144.0 x 96.0 um | 13824 um2 | 424 fF | C: 10.03 to 12.86 pF (11.40 pF at tt) |
 
 The extracted capacitance of a conveyor includes its pockets' junctions at the kit's value. The matching drawn:
 
-- The translinear loop of each conveyor is one row of single fingers (W/L 4/1.5) in pocket d, interleaved finger by finger, with a dummy at each end. In cccii the row holds M1A, M1B, MD2, M4, MR1 and MR2, three fingers each, and every device's centroid lies within a sixth of a finger pitch of the row's centre. MD1 and M3 each have a pocket of their own (m and x), with a dummy finger at each end.
+- The translinear loop of each conveyor is one row of single fingers (W/L 4/1.5) in pocket d, interleaved finger by finger, with a dummy at each end. In cccii the row holds M1A, M1B, MD2, M4, MR1 and MR2, three fingers each, and every device's centroid lies within a sixth of a finger pitch of the row's centre. MD1 has a pocket of its own (m), with a dummy finger at each end. In cccii, M3 shares pocket x with MRC2, the cascode of the second bottom replica, their fingers interleaved (M3, MRC2, M3, MRC2, MRC2, M3) between two dummies; in cccii_q M3 has pocket x to itself.
+- XCB, the 20/20 um capacitor that holds b to d, stands beside the loop row in pocket d.
 - The pfet source units (PB, PL, and in cccii_q the switched Q units) stand in one array of W/L 8/4 units inside a ring of dummy units.
 - Each pocket is its own p-well inside a deep n-well at vdd, with its p-tap ring and the deep n-well's n-well ring. The pockets' drawn areas and junctions are in `doc/notes/pocket-junctions.md`.
-- C1 and C2 are arrays of unit MIMs inside a ring of dummy units, drawn alike so that they stand side by side with the same surroundings.
+- C1 and C2 are arrays of unit MIMs inside a ring of dummy units, drawn alike so that they stand side by side with the same surroundings. C1 has four inner sites as dummies, symmetric about the middle column.
 
 `layout/junctions.py` writes the conveyors' extracted netlists that sign-off simulates: Magic's extraction, with each pocket's plain p-well capacitance replaced by the kit's pw2dn junction for its drawn area and perimeter. `make pictures` draws the pictures below from the GDS through KLayout (`layout/png.py`); they are committed, generated, in `doc/layout/`.
 
@@ -131,11 +134,14 @@ Each testbench is a plain ngspice deck in `benches/`. The filter is driven as it
 | overload | transient, 10 I0 for 2 ms | recovery_ms, gain_after |
 | code_change | transient through two code changes | settling times and gains |
 | ripple | AC, 10 mV on the supply at f0 and 1 kHz | reject_f0_db, reject_1k_db |
+| out_dc | AC, then a transient from the supply ramp with no input | out_dc_na, out_dc_pct of the output for 0.5 I0 |
+| startup | transient from the supply ramp at N = 1 | startup_ms |
 | comparator | transient, 0.5 I0 at f0 and no input, into a mirror-and-inverter decision stage with a 4 nA threshold | edges_signal, edges_quiet |
 | cccii_rx, cccii_q_rx | DC sweep of X about Y on the drawn conveyor alone, at N = 15 (signoff/cccii.toml, signoff/cccii_q.toml) | rx_mohm |
 | cap_c1, cap_c2 | AC at 10 kHz on the drawn capacitor alone (signoff/cap_c1.toml, signoff/cap_c2.toml) | c_pf |
 | iref_tracking | AC at iref = 5, 10 and 15 nA (datasheet/calmbandpass.toml) | f0 at each, tracking |
 | switch_on | transient through switch-on from N = 0 and code changes, no input (datasheet/calmbandpass.toml) | peaks, times to ignore the comparator, settling, idle current at N = 0 |
+| noise_budget | .noise with every device's contribution (datasheet/budget.toml, `make budget`) | total_pa, each block's share, and a table of device groups |
 | model | block testbenches of each conveyor at N = 1 and 15 and each Q code, then AC of the model filter and the transistor filter at N = 15, Q code 2 | f0_error_pct, model_f0_khz, model_q, the conveyors' Rx and current gains |
 
 ## Running
