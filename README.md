@@ -20,36 +20,44 @@ Three second-generation current-controlled conveyors (CCCII) and two MIM capacit
 
 ## Results
 
-The figures below were made on 2026-12-24 before the quiet vqx level and the output copy (see the note on them) went in, and have not been remade since. For the cells as they are now, the runs at tt, ss_cold and ff_hot of the attempts at the dynamic range row give DR 35.0 to 35.9 dB, THD 0.74 to 0.96%, 0.398 uA at tt and Q 1.96 to 2.08 on the drawn core, and the output is inverted.
+The figures come from `signoff run signoff/calmbandpass.toml` (the specification's rows) in the clean-clone run of `.ci/run` on 2026-12-24 at commit 5c4e7fb, with the core drawn: cccii, cccii_q, cap_c1 and cap_c2 are simulated from their extracted netlists (Magic, capacitance only, with each pocket's junction at the kit's pw2dn value at tt), and idac, bias, vref and outcopy from their schematics with estimated wiring. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and 0 C with high capacitance, and ff at 1.98 V and 70 C with low capacitance. Everything is at N = 15 and Q code 2 unless stated.
 
-The figures come from `signoff run signoff/calmbandpass.toml` (the specification's rows), run on 2026-12-24 with the core drawn: cccii, cccii_q, cap_c1 and cap_c2 are simulated from their extracted netlists (Magic, capacitance only, with each pocket's junction at the kit's pw2dn value at tt), and idac, bias and vref from their schematics with estimated wiring. The last column is the same benches on the schematic of every cell, with no wiring on the drawn cells (`signoff sim ... --schematic --samples 0`, same day), and for the model's rows the model testbench of `signoff run signoff/blocks.toml`, same day. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and 0 C with high capacitance, and ff at 1.98 V and 70 C with low capacitance. Everything is at N = 15 and Q code 2 unless stated.
+| figure | typical | corners | limit |
+|---|---|---|---|
+| f0 at N = 15 | 8.64 kHz | 8.15 to 8.78 kHz | 6 to 13 kHz |
+| f0 at N = 1 | 0.539 kHz | 0.508 to 0.563 kHz | |
+| f0 at N = 15 over f0 at N = 1 | 16.05 | 15.58 to 16.06 | 13.5 to 16.5 |
+| Q, code 2 | 1.98 | 1.91 to 2.01 | 1.6 to 2.6 |
+| Q, code 2, 20 mismatch samples at tt | | 1.64 to 2.56 | 1.6 to 2.6 |
+| Q, code 3 | 3.37 | 3.12 to 3.42 | |
+| decay ratio after a step, code 3 | 0.0056 | 0.0024 to 0.0060 | 0.5 at most |
+| decay ratio, 10 mismatch samples at tt | | 0.0003 to 0.0072 | 0.5 at most |
+| gain at f0, transient | 1.86 | 1.81 to 1.86 | 1.6 to 2.6 |
+| rejection at 10 f0 | 36.5 dB | 36.3 to 36.5 dB | 20 dB at least |
+| THD, 0.5 I0 at f0 | 0.75% | 0.66 to 0.96% | 1% at most |
+| THD, 10 mismatch samples at ff_hot (stretch, printed) | | 0.48 to 1.48%, 2 above 1% | |
+| output noise, 100 Hz to 100 kHz | 93.8 pA | 85.9 to 99.5 pA | |
+| dynamic range, 100 Hz to 100 kHz | 36.07 dB | 35.56 to 36.62 dB | 37 dB at least (missed) |
+| supply current, code 3 | 0.397 uA | | 0.41 uA at most |
+| inner - vq after start-up | 0.025 mV | 0.009 to 0.046 mV | 50 mV at most |
+| smallest phase margin of the local loops | 48.5 deg | 47.0 to 49.8 deg | 45 deg at least |
+| model f0 against the transistor filter's (model against extracted) | 0.088% | 0.088 to 0.153% | 3% at most |
 
-| figure | typical, extracted | corners, extracted | limit | schematic, all three corners |
+The dynamic range row is open. Seven attempts, the last three on the quiet design, and the analysis of what bounds it at 0.41 uA are in `doc/attempts/dynamic_range.md`. The output is conveyor 2's X current inverted.
+
+The project's own rows (`signoff run signoff/blocks.toml` in the same CI run, on the schematic of every cell) ended SIGNOFF OPEN with only the rows in `signoff/pending` open and its two planted faults caught. Among them:
+
+| figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| f0 at N = 15 | 8.83 kHz | 8.31 to 9.00 kHz | 6 to 13 kHz | 8.52 to 9.29 kHz |
-| f0 at N = 1 | 0.545 kHz | 0.513 to 0.572 kHz | | 0.527 to 0.591 kHz |
-| f0 at N = 15 over f0 at N = 1 | 16.20 | 15.74 to 16.20 | 13.5 to 16.5 | 15.71 to 16.18 |
-| Q, code 2 | 2.04 | 1.94 to 2.08 | 1.6 to 2.6 | 1.90 to 2.01 |
-| Q, code 2, 20 mismatch samples at tt | | 1.65 to 2.53 | 1.6 to 2.6 | 1.76 to 2.44 |
-| Q, code 3 | 3.68 | 3.33 to 3.79 | | 3.21 to 3.59 |
-| decay ratio after a step, code 3 | 0.0063 | 0.0053 to 0.0069 | 0.5 at most | 0.0055 to 0.0067 |
-| decay ratio, 10 mismatch samples at tt | | 0.0056 to 0.0132 | 0.5 at most | not run |
-| gain at f0, transient | 1.89 | 1.83 to 1.89 | 1.6 to 2.6 | 1.79 to 1.85 |
-| rejection at 10 f0 | 26.2 dB | 25.9 to 26.3 dB | 20 dB at least | 25.6 to 26.0 dB |
-| THD, 0.5 I0 at f0 | 0.86% | 0.82 to 0.97% | 1% at most | 0.77 to 0.93% |
-| dynamic range, 100 Hz to 100 kHz | 33.2 dB | 32.8 to 33.6 dB | 37 dB at least (missed) | 32.6 to 33.4 dB |
-| supply current, code 3 | 0.384 uA | | 0.41 uA at most | 0.384 uA |
-| inner - vq after start-up | 0.29 mV | 0.25 to 0.48 mV | 50 mV at most | 0.23 to 0.49 mV |
-| smallest phase margin of the local loops | 53.3 deg | 51.9 to 54.6 deg | 45 deg at least | 58.5 to 61.7 deg |
-| f0 of the Verilog-A model (model, parameters from the extracted cells) | 8.84 kHz | 8.31 to 9.01 kHz | | 8.52 to 9.30 kHz (model, schematic cells) |
-| Q of the Verilog-A model, code 2 (model) | 2.02 | 1.93 to 2.06 | | 1.88 to 2.00 (model, schematic cells) |
-| model f0 against the transistor filter's (model against extracted) | 0.029% | 0.0007 to 0.035% | 3% at most | 0.009 to 0.034% (model against schematic) |
+| DC current at `out` with no input, over the output for 0.5 I0, N = 15 | 1.77% | 2.70% | 0.86% | 10% at most |
+| the same at N = 1 | 2.71% | 3.83% | 1.34% | 10% at most |
+| output for 0.5 I0 over the output for 10 mV on vdd at 1 kHz | 75.5 dB | 71.9 dB | 75.0 dB | 60 dB at least |
+| the same at f0 (printed) | 35.7 dB | 35.5 dB | 36.1 dB | |
+| start-up at N = 1 from the supply ramp | 9.1 ms | 10.3 ms | 8.0 ms | 12 ms at most |
+| gain at f0 after a 10 I0 overload | 1.82 | 1.78 | 1.81 | 1.6 to 2.6 |
+| THD at N = 1 | 1.23% | 1.35% | 1.28% | 1% at most (missed) |
 
-The drawn core lowers f0 by 2.8% and raises Q by 3% at tt against the bare schematic, and takes 7 degrees off the follower loops' phase margin. The margin follows the capacitance on each conveyor's node d: the schematic with its earlier 130 fF estimate there gave 53.0 degrees at tt, and the drawn pocket d holds 184 fF (cccii) and 220 fF (cccii_q) of junction besides its wiring. The netlist that sign-off simulates holds the pockets' junctions at their tt value at every corner; `make junction-corners` reruns the benches at ss_cold and ff_hot with each corner's own junction, and f0, f0_ratio and Q move by under 0.2% (`doc/notes/pocket-junctions.md`).
-
-The project's own rows (`signoff run signoff/blocks.toml`: conveyor offsets and Rx, the Q-code ratios, vqx, the DAC, output compliance, overload, code changes, THD at N = 1 and the comparator interface) run on the schematic of every cell; on 2026-12-24 that run ended SIGNOFF OPEN with the rows in `signoff/pending` open and its two planted faults caught.
-
-A 10 mV sine on the supply, with no input, gives an output tone 26.1 dB below the output for 0.5 I0 at f0, and 71.9 dB below it at 1 kHz (tt, N = 15, Q code 2). At the two corners the figures are 26.0 to 26.1 dB and 71.4 to 72.3 dB. They come from the ripple testbench (`signoff sim signoff/blocks.toml ripple --corner C --samples 0`, schematic, 2026-12-24), and the specification sets no limit on them. Most of the tone at f0 enters through the bias line bp, as `doc/notes/supply-ripple.md` shows.
+With no input the comparator testbench made no decision in any of 10 mismatch samples at ff_hot. The conveyors' pocket junctions stand at their tt value at every corner in the netlist that sign-off simulates; `make junction-corners` reruns the benches with each corner's own junction (`doc/notes/pocket-junctions.md`), and it was not rerun after the level-up decoupling grew pocket d.
 
 The datasheet, `doc/datasheet.md`, gives the filter's characteristics with minimum, typical and maximum over the corners and crossings, its curves, the tuning table of every code (`doc/tuning-table.md`) and the behaviour that you must design around. Rows that are not met yet are listed with their figures and reasons in `signoff/pending`. The attempts made at each missed row are recorded in `doc/attempts/`. The review of the plan and how each of its findings is covered are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/notes/`. The corner crossings that sign-off leaves out were run once by hand (`make crossings`, the specification's benches on the drawn core), and `doc/crossings.md` holds their figures.
 
