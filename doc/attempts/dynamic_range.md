@@ -57,7 +57,7 @@ Drawn core, N = 15, Q code 2 (supply at Q code 3), `signoff sim signoff/calmband
 | 7 | ss_cold | 36.86 dB | 1.003% | 0.383 uA | 1.94 | 7.84 kHz | not run |
 | 7 | ff_hot | 35.81 dB | 0.67% | 0.389 uA | 2.04 | 8.41 kHz | not run |
 
-The harmonics were read from each THD run's own record with the measure package's spectrum.
+The harmonics were read from each THD run's own record with the measure package's spectrum. After these runs C1 lost one unit to keep every mismatch sample's Q under 2.6 (the attempts at the Q mismatch row). On the cells as they now stand the clean-clone CI run gives DR 36.07, 36.62 and 35.56 dB, THD 0.75, 0.96 and 0.66%, Q 1.98, 1.91 and 2.01 and f0 8.64, 8.15 and 8.78 kHz (tt, ss_cold, ff_hot), 0.397 uA at tt, Q from 1.64 to 2.56 over 20 mismatch samples at tt, and THD from 0.48 to 1.48% over 10 mismatch samples at ff_hot, two of them above 1%.
 
 ## Noise budget as the design ends
 
@@ -101,4 +101,4 @@ The output sine is fixed by the specification's input of 0.5 I0 and by Q, so DR 
 
 **The cancellation that sets Q.** At Q code 2 the damping at `in` is G1 + G2 - GQ = 0.5 G, while conveyors 1, 2 and Q together present 3.5 G, and each adds noise in proportion to its conductance. Conveyor 1, conveyor Q and vref (which reaches `in` through conveyor Q) inject 52.5% of the output noise at ff_hot. If the same Q came from a single damping conductance of 0.5 G with the shot noise of a conveyor of that size, those 52.5% would fall to about a seventh, a gain near 2.6 dB (an estimate from the budget's shares, not simulated). The cancellation is the price of setting Q by a negative conductance in this architecture.
 
-**What it would take.** 37 dB at every corner with THD under 1% needs one of: an output path whose linearity does not rest on conveyor 2's sinh law, so that A can fall to about 0.9; a resonator that sets Q without cancelling a larger loss at `in`; or, within this architecture, about 0.1 uA more for the vqx follower and the follower sources of conveyors 2 and Q. By the estimates above that buys about 0.7 dB, still short of the 1.4 dB missing at ff_hot, and the 0.41 uA row does not leave that current. The row therefore stays open with its best figure, 35.59 dB at ff_hot (attempt 6), 36.12 dB at tt and 36.67 dB at ss_cold.
+**What it would take.** 37 dB at every corner with THD under 1% needs one of: an output path whose linearity does not rest on conveyor 2's sinh law, so that A can fall to about 0.9; a resonator that sets Q without cancelling a larger loss at `in`; or, within this architecture, about 0.1 uA more for the vqx follower and the follower sources of conveyors 2 and Q. By the estimates above that buys about 0.7 dB, still short of the 1.4 dB missing at ff_hot, and the 0.41 uA row does not leave that current. The row therefore stays open with its best figure, 35.56 dB at ff_hot, 36.07 dB at tt and 36.62 dB at ss_cold (attempt 6 with C1 one unit smaller).
