@@ -368,15 +368,19 @@ change alone, on the schematic and on a stand-in for the drawn core.
      - moderate
      - Kept. The datasheet gives the time for which the comparator must be
        ignored after a code change, from the switch-on testbench.
-     - ``make behaviour`` (switch_on, the down change).
+     - ``make behaviour`` (switch_on, the down change): 3.97 nA at tt,
+       never above the threshold in that testbench's sequence. The
+       datasheet says to ignore the comparator for 0.1 ms after N falls.
    * - X2
      - The follower loops' phase margin nears 45 degrees once pocket d
        grows (46.1 degrees at the ss_cap_low crossing on a stand-in).
      - moderate
      - XCB is drawn and extracted. The drawn pocket d holds 317 fF
        (cccii) and 324 fF (cccii_q).
-     - ``stability.pm_deg`` (47.1 to 49.8 degrees at the sign-off
-       corners, drawn core); the crossings were run once by hand.
+     - ``stability.pm_deg`` (47.0 to 49.8 degrees at the sign-off
+       corners, drawn core). By hand at two crossings, with the pockets'
+       junctions at their tt value: 45.96 degrees at ss_cap_low and 50.6
+       at ss_hot, so ss_cap_low keeps under 1 degree of margin.
    * - X3
      - THD at N = 1 rises by about 0.13% on a row that is already open.
      - minor
