@@ -47,7 +47,7 @@ set y [expr {[lindex $dnw_d 3] + 6.3}]
 set x [finger_row [expr {$xm + $g}] [expr {$y + $g}] {DM1 MD1 MD1 MD1 DM2}]
 set dnw_m [list $xm $y [expr {$x + $g}] [expr {[top DM1] + $g}]]
 set y [expr {[lindex $dnw_m 3] + 6.3}]
-set x [finger_row_floating [expr {$xm + $g}] [expr {$y + $g}] {DX1 M3 MRC2 M3 MRC2 MRC2 M3 DX2} MRC2]
+set x [finger_row [expr {$xm + $g}] [expr {$y + $g}] {DX1 M3 MRC2 M3 MRC2 MRC2 M3 DX2} MRC2]
 set dnw_x [list $xm $y [expr {$x + $g}] [expr {[top DX1] + $g}]]
 
 # draw the deep n-wells with their n-well rings

@@ -150,13 +150,18 @@ proc pin {name layer x y n} {
 
 # place a row of single w 4 l 1.5 fingers with abutted rings from x and return its right
 # end. A device's fingers are named DEVICE_1, DEVICE_2 and so on, and names starting
-# with D are dummies tied to the ring.
-proc finger_row {x y devices} {
+# with D are dummies tied to the ring. The devices in floating keep their sources off the
+# ring, with metal1 on them for a via.
+proc finger_row {x y devices {floating {}}} {
     global finger_count placed
     foreach device $devices {
         if {[string match D* $device]} {
             dummy $device $x $y
             set name $device
+        } elseif {$device in $floating} {
+            set name ${device}_[incr finger_count($device)]
+            mos $name nfet 4 1.5 1 $x $y 0 viasrc 100
+            lappend placed $name
         } else {
             set name ${device}_[incr finger_count($device)]
             mos $name nfet 4 1.5 1 $x $y 0
@@ -243,27 +248,4 @@ proc vdd_ties {xv bottom_x1 top_xs right_ys} {
         mcon $ntap_right $yr
         hwire m1 $ntap_right $xv $yr 0.23
     }
-}
-
-# place a row like finger_row, but leave the sources of the devices in floating off the
-# ring, with metal1 on them for a via, and return its right end
-proc finger_row_floating {x y devices floating} {
-    global finger_count placed
-    foreach device $devices {
-        if {[string match D* $device]} {
-            dummy $device $x $y
-            set name $device
-        } elseif {$device in $floating} {
-            set name ${device}_[incr finger_count($device)]
-            mos $name nfet 4 1.5 1 $x $y 0 viasrc 100
-            lappend placed $name
-        } else {
-            set name ${device}_[incr finger_count($device)]
-            mos $name nfet 4 1.5 1 $x $y 0
-            sources_to_ring $name
-            lappend placed $name
-        }
-        set x [right $name]
-    }
-    return $x
 }

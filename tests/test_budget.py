@@ -14,7 +14,7 @@ from measure import budget
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
-# tests/cases/budget_run.raw holds power densities in units of 1e-26 A^2/Hz at 100 Hz, 20 kHz and
+# tests/cases/budget_run.txt holds power densities in units of 1e-26 A^2/Hz at 100 Hz, 20 kHz and
 # 100 kHz, each linear between the points, so the trapezoid sums below are exact:
 #   conveyor 2 follower M1, XM1A: 3 flat + flicker 4 falling to 0 at 20 kHz; X7: 1 flat
 #   conveyor 2 M3: 2 flat
@@ -38,14 +38,14 @@ TOTAL = FOLLOWER + M3 + VREF + MIRROR + SENSOR
 def case_folder(folder, raw=None, cells=None):
     """A run folder with the test case, its raw text or netlist text replaced where given."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "noise_budget.raw").write_text(raw if raw is not None else (CASES / "budget_run.raw").read_text())
+    (folder / "noise_budget.raw").write_text(raw if raw is not None else (CASES / "budget_run.txt").read_text())
     (folder / "cells.spice").write_text(cells if cells is not None else (CASES / "budget_cells.spice").read_text())
     shutil.copy(CASES / "budget_codes.txt", folder / "codes.txt")
     return folder
 
 
 def case_text():
-    return (CASES / "budget_run.raw").read_text()
+    return (CASES / "budget_run.txt").read_text()
 
 
 def write_raw(path, names, vectors):
@@ -209,7 +209,7 @@ def test_device_without_group_fails(tmp_path, old, new):
 
 
 def edited_case(folder, edit):
-    names, vectors = budget.read_raw(CASES / "budget_run.raw")
+    names, vectors = budget.read_raw(CASES / "budget_run.txt")
     names = edit(names, vectors)
     folder = case_folder(folder)
     write_raw(folder / "noise_budget.raw", names, vectors)
