@@ -24,8 +24,8 @@ XMNB out zt qmn vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 nf=9 as=0.725 ad=0.725 p
 * bottom half, sunk by the bottom replica, sources into out
 * The pfet half's pole, 18 to 20 kHz at N = 15, is left below the nfet half's, 25 to
 * 26 kHz. With the two poles equal (either capacitor changed) the second harmonic at
-* ff_hot rose from 0.6% to 1.3%, so the pfet half's lag offsets one that the halves
-* bring from the conveyor.
+* ff_hot rose from 0.6% to 1.3%, so the pfet half keeps its lower pole. Why the
+* unequal poles cancel better was not traced.
 XDPA qdp zb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32
 XDPB zb zb qdp vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32
 XCP vdd zb sky130_fd_pr__cap_mim_m3_1 w=28 l=28

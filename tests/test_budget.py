@@ -1,8 +1,6 @@
 """Noise budget tests."""
 
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +8,7 @@ import pytest
 
 from measure import MeasureError
 from measure import budget
+from test_benches import figures, run as run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -62,18 +61,7 @@ def write_raw(path, names, vectors):
 
 
 def run(folder):
-    command = [sys.executable, "-m", "measure", "noise_budget", str(folder)]
-    print("running", " ".join(command[1:]))
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
+    return run_bench("noise_budget", folder)
 
 
 # the command prints six digits
