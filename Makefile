@@ -75,7 +75,8 @@ signoff:
 # run the corners that sign-off leaves out, once by hand
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ss_cap_low ff_cap_high
 BLOCK_BENCHES := conveyor_dc vref compliance dac_codes ac overload ripple code_change thd comparator
-crossings: $(CROSSINGS:%=build/crossings/out/%.txt)
+COLD_CROSSINGS := tt_cold_low tt_cold_high ss_cold_high ff_cold_low
+crossings: $(CROSSINGS:%=build/crossings/out/%.txt) build/crossings/out/q_mismatch_cold.txt
 
 # one crossing: the locked rows' benches on the drawn core, the project's rows on the schematic
 # signoff sim exits nonzero when a row misses, which a crossing may, so a run fails here only
@@ -91,6 +92,20 @@ build/crossings/out/%.txt: layout
 	  grep -qE "^$$bench $*[ :].*=" $$log || { cat $$log; echo "no figures from $$bench at $*"; exit 1; }; \
 	  if grep -E "^$$bench $*[ :]" $$log | grep -qv "="; then cat $$log; echo "$$bench failed at $*"; exit 1; fi; \
 	  grep -E "^$$bench $*[ :]|^row" $$log >> $@.part; \
+	done
+	@mv $@.part $@
+	@cat $@
+
+# Q over 100 mismatch samples at each cold crossing, on the drawn core
+build/crossings/out/q_mismatch_cold.txt: layout
+	@mkdir -p build/crossings/out
+	@rm -f $@.part
+	@for corner in $(COLD_CROSSINGS); do \
+	  log=build/crossings/$$corner.q_mismatch.txt; \
+	  echo "== q_mismatch_cold at $$corner"; \
+	  signoff sim crossings/calmbandpass.toml ac --corner $$corner --samples 100 --out build/crossings/$$corner.q_mismatch \
+	    > $$log 2>&1; \
+	  grep -E "^row q_mismatch_cold, (met|missed)" $$log >> $@.part || { cat $$log; echo "no q_mismatch_cold figure at $$corner"; exit 1; }; \
 	done
 	@mv $@.part $@
 	@cat $@

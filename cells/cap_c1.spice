@@ -1,7 +1,7 @@
 * cap_c1 capacitor
 .subckt cap_c1 top bottom
-* four units fewer than C2: the sensor adds 1 pF and the conveyors about 0.2 pF on in, and the
-* fourth holds the highest Q of the mismatch samples at tt under 2.6
+* six units fewer than C2: three make room for the sensor's 1 pF and the conveyors' 0.2 pF on
+* in, and the other three centre Q in its range over the mismatch samples
 XU1 top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XU2 top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XU3 top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -24,6 +24,4 @@ XU19 top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XU20 top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XU21 top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XU22 top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XU23 top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XU24 top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends

@@ -50,19 +50,26 @@ XM1S d f vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 as=1.16 ad=1.16 ps=8.58 pd=8.
 XCF f vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * level-up chain, b decoupled to d
+* MD1 and M3, the pair of the loop that does not sit on d, have four times the area of the
+* main conveyor's, because Q moves three times as much as conveyor Q's conductance ratio.
+* Their L of 2 rather than 1.5 makes up for the DIBL that their lower density brings, and
+* holds that ratio within 0.5% of the code's (conveyor_dc testbench, tt).
 XMD2 m m d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
-XMD1 b b m m sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
+XMD1 b b m m sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 as=6.96 ad=6.96 ps=49.16 pd=49.16
 XCB d b d d sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * x stage
-XM3 t b x x sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
+XM3 t b x x sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 as=6.96 ad=6.96 ps=49.16 pd=49.16
 XM4 x x d d sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=3 as=2.32 ad=2.32 ps=18.58 pd=18.58
 
 * top mirror, low-voltage cascode
-XMT0 tm t vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMTC0 t cp tm vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMT1 tm1 t vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMTC1 z cp tm1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* The mirror carries half of conveyor Q's Z gain, so MT0 and MT1 are 72 um2 each. The wide
+* short cascodes leave them 7 UT of VDS at ss_cold, which keeps the cascodes' own mismatch
+* out of the mirror's ratio.
+XMT0 tm t vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=4 as=4.35 ad=4.35 ps=31.45 pd=31.45
+XMTC0 t cp tm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMT1 tm1 t vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=4 as=4.35 ad=4.35 ps=31.45 pd=31.45
+XMTC1 z cp tm1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * bottom replica of M4
 * No cascode: one that holds the drain near x (vqx) needs `in` 4 UT above vqx, and at

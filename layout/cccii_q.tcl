@@ -38,12 +38,14 @@ hwire li [right DR] [left XCB] [bottom XCB] 0.17
 set dnw_d [list 0 0 [expr {[right XCB] + $g}] [expr {[top XCB] + $g}]]
 
 # pocket m below pocket x, right of pocket d
+# MD1 and M3 are a matched pair of the loop, so both are drawn as the same three fingers
+# of w 12 l 2 with their gates at the bottom.
 set xm [expr {[lindex $dnw_d 2] + 6.3}]
-mos MD1 nfet 4 1.5 3 [expr {$xm + $g}] $g 0
+mos MD1 nfet 12 2 3 [expr {$xm + $g}] $g 0
 sources_to_ring MD1
 set dnw_m [list $xm 0 [expr {[right MD1] + $g}] [expr {[top MD1] + $g}]]
 set y_pocket_x [expr {[lindex $dnw_m 3] + 6.3}]
-mos M3 nfet 4 1.5 3 [expr {$xm + $g}] [expr {$y_pocket_x + $g}] 0
+mos M3 nfet 12 2 3 [expr {$xm + $g}] [expr {$y_pocket_x + $g}] 0
 sources_to_ring M3
 set dnw_x [list $xm $y_pocket_x [expr {[right M3] + $g}] [expr {[top M3] + $g}]]
 
@@ -121,13 +123,36 @@ foreach name {SB0 SL0 SB1 SL1} {
 set x [expr {$x + 2.93}]
 mos PBC pfet 28 1 1 $x $array_y 1 viasrc 100
 mos PLC pfet 14 1 1 $x [expr {[top PBC] + 0.5}] 1 viasrc 100
-set x [expr {[left M3] - 3.43}]
+
+# top mirror row over pocket x, its right end on the pockets' right edge
+# MT0 and MT1 alternate as single fingers of w 6 l 3 in the order ABBABAAB between two
+# dummies. Both centroids fall on the row's centre and both have the same spread about it,
+# so a linear or a parabolic gradient along the row shifts the two alike. The cascodes are
+# four fingers of w 6 l 0.5 each, as MTC0 in cccii, and sit above the drains of M3.
+set mirror_order {DT1 MT0 MT1 MT1 MT0 MT1 MT0 MT0 MT1 DT2}
+set x [expr {[lindex $dnw_x 2] - 10 * 4.43 - 2 * 4.3}]
 set y [expr {[lindex $dnw_x 3] + 4.5 + 0.3}]
-foreach {name w l} {MT0 6 1.5 MTC0 6 1 MTC1 6 1 MT1 6 1.5} {
-    mos $name pfet $w $l 1 $x $y 1 {*}[expr {$l == 1 ? "viasrc 100" : ""}]
-    if {$l != 1} {sources_to_ring $name}
-    set x [expr {[right $name] + 0.5}]
+set mirror {}
+foreach device $mirror_order {
+    if {[string match D* $device]} {
+        mos $device pfet 6 3 1 $x $y 1 viadrn 0 viagate 0
+        sources_to_ring $device {0 1}
+        gates_to_ring $device
+        set name $device
+    } else {
+        set name ${device}_[incr finger_count($device)]
+        mos $name pfet 6 3 1 $x $y 1
+        sources_to_ring $name
+        lappend mirror $name
+    }
+    set x [right $name]
 }
+foreach name {MTC0 MTC1} {
+    mos $name pfet 6 0.5 4 $x $y 1 viasrc 100
+    set x [right $name]
+}
+
+# code inverters above pocket x
 set x [expr {[left M3] - 0.88}]
 foreach i {0 1} {
     mos XIN$i nfet 0.5 0.5 1 $x 55.5 0
@@ -153,7 +178,7 @@ set yb [expr {[top XCB] + 0.66}]
 set xf [sx PBC 0]
 set xb [expr {$xm - 1.5}]
 set xz [expr {[lindex $dnw_x 0] + 0.4}]
-set xx [expr {[left M3] + 3.12}]
+set xx [expr {$xm - 0.55}]
 hwire m2 [lindex $drains(f) 0] [d M1S cx] $yf 0.3
 hwire m2 [lindex $drains(z) 0] $xz $yz 0.3
 hwire m2 [lindex $drains(x) 0] $xx $yx 0.3
@@ -176,27 +201,31 @@ hwire m1 [right XCB] [sx M1S 0] 3.0 0.23
 mcon [right XCB] 3.0
 
 # b: XCB gate, MD1, M3 gate and PLC drain on one vertical
+# The PLC drain leaves on metal2 above the mirror row, clear of the row's tracks.
+set ybt [expr {[top MTC0] + 1.3}]
 vwire m1 [d XCB cx] [d XCB gy] $yb 0.23
 via1 [d XCB cx] $yb
 hwire m2 [d XCB cx] $xb $yb 0.3
 hwire m1 $xb [sx MD1 0] [drain_y MD1] 0.3
 hwire m1 $xb [gx M3 0] [d M3 gy] 0.23
-drain_out PLC 0 [expr {[bottom PLC] - 0.25}]
-via1 $xf [expr {[bottom PLC] - 0.25}]
-hwire m2 $xf $xb [expr {[bottom PLC] - 0.25}] 0.3
-foreach y [list [drain_y MD1] $yb [d M3 gy] [expr {[bottom PLC] - 0.25}]] {
-    if {$y != $yb} {via1 $xb $y}
+via1 $xf $ybt
+hwire m2 $xf $xb $ybt 0.3
+foreach y [list [drain_y MD1] $yb [d M3 gy] $ybt] {
+    if {$y != $yb && $y != $ybt} {via1 $xb $y}
     via2 $xb $y
 }
-vwire m3 $xb [drain_y MD1] [expr {[bottom PLC] - 0.25}] 0.4
+vwire m3 $xb $yb $ybt 0.4
 
-# m and x: loop row drains to the rings of their pockets
+# m and x: loop row drains to the rings of their pockets, x on metal3 left of the pockets
 via1 [right MD1] $ym
 vwire m1 [right MD1] $ym 4.0 0.23
 mcon [right MD1] 4.0
-via1 $xx $yx
-vwire m1 $xx $yx [bottom M3] 0.23
-mcon $xx [bottom M3]
+via2 $xx $yx
+vwire m3 $xx $yx [d M3 cy] 0.4
+via2 $xx [d M3 cy]
+hwire m2 $xx [left M3] [d M3 cy] 0.3
+via1 [left M3] [d M3 cy]
+mcon [left M3] [d M3 cy]
 
 # unit sources pb and pl to the cascodes
 hwire m2 [dict get $collector pb] [sx PBC 1] $track(1,pb) 0.3
@@ -229,45 +258,48 @@ foreach name {PBC PLC} {
     hwire m2 [gx $name 0] $xcp [d $name gy] 0.3
     via2 $xcp [d $name gy]
 }
-hwire m1 [expr {[gx MTC0 0] - 0.48}] [expr {[gx MTC1 0] + 0.48}] [d MTC0 gy] 0.23
-set xmid [expr {([right MTC0] + [left MTC1]) / 2}]
-via1 $xmid [d MTC0 gy]
-hwire m2 $xcp $xmid [d MTC0 gy] 0.3
-via2 $xcp [d MTC0 gy]
-vwire m3 $xcp [d MTC0 gy] [d PLC gy] 0.4
+set ycp [expr {[top MTC0] + 0.6}]
+hwire m1 [expr {[gx MTC0 0] - 0.23}] [expr {[gx MTC1 3] + 0.23}] [d MTC0 gy] 0.23
+vwire m1 [right MTC0] [d MTC0 gy] $ycp 0.23
+via1 [right MTC0] $ycp
+hwire m2 $xcp [right MTC0] $ycp 0.3
+via2 $xcp $ycp
+vwire m3 $xcp [d PBC gy] [d PLC gy] 0.4
 
-# top mirror: tm and tm1 under the row, t and z below them
-set y1 [expr {[bottom MT0] - 0.3}]
-set y2 [expr {$y1 - 0.5}]
-set y3 [expr {$y2 - 0.5}]
-set xt [expr {[left MT0] - 0.45}]
-drain_out MT0 0 $y1
-drain_out MTC0 1 $y1
-hwire m2 [sx MT0 0] [sx MTC0 1] $y1 0.3
-via1 [sx MT0 0] $y1
-via1 [sx MTC0 1] $y1
-drain_out MTC1 1 $y1
-drain_out MT1 0 $y1
-hwire m2 [sx MTC1 1] [sx MT1 0] $y1 0.3
-via1 [sx MTC1 1] $y1
-via1 [sx MT1 0] $y1
-vwire m1 [sx MTC0 0] [drain_y M3] [d MTC0 dbot] 0.23
-via1 [sx MTC0 0] $y2
-hwire m2 $xt [sx MTC0 0] $y2 0.3
-hwire m1 $xt [gx MT0 0] [d MT0 gy] 0.23
-set yt [expr {[top MT0] + 0.5}]
-vwire m1 $xt $y2 $yt 0.23
-via1 $xt $y2
-via1 $xt $yt
-hwire m2 $xt [gx MT1 0] $yt 0.3
-via1 [gx MT1 0] $yt
-vwire m1 [gx MT1 0] [d MT1 gy] $yt 0.23
-drain_out MTC1 0 $y3
-via1 [sx MTC1 0] $y3
-hwire m2 $xz [sx MTC1 0] $y3 0.3
-via2 $xz $y3
+# top mirror: one metal2 track a net across the drain stripes
+set ytm1 [expr {[d MTC0 dbot] + 1.0}]
+set ytm [expr {$ytm1 + 0.8}]
+set yzt [expr {$ytm1 + 1.6}]
+set ytt [expr {$ytm1 + 2.4}]
+foreach name $mirror {
+    set ty [expr {[string match MT0_* $name] ? $ytm : $ytm1}]
+    via1 [sx $name 0] $ty
+}
+foreach k {1 3} {
+    via1 [sx MTC0 $k] $ytm
+    via1 [sx MTC1 $k] $ytm1
+}
+foreach k {0 2 4} {
+    via1 [sx MTC0 $k] $ytt
+    via1 [sx MTC1 $k] $yzt
+}
+hwire m2 [sx MT0_1 0] [sx MTC0 3] $ytm 0.3
+hwire m2 [sx MT1_1 0] [sx MTC1 3] $ytm1 0.3
+
+# t: mirror gates on one bar, joined over DT2 to the MTC0 drains and down to the M3 drains
+# t takes the top track, so its riser over DT2 crosses no other track.
+set xtr [gx DT2 0]
+hwire m1 [expr {[gx [lindex $mirror 0] 0] - 1.48}] [expr {$xtr + 0.18}] [d DT2 gy] 0.23
+via1 $xtr [d DT2 gy]
+vwire m2 $xtr $ytt [d DT2 gy] 0.3
+hwire m2 $xtr [sx MTC0 4] $ytt 0.3
+vwire m1 [sx MTC0 2] [drain_y M3] [d MTC0 dbot] 0.23
+
+# z: MTC1 drains to the loop row track on metal3
+hwire m2 $xz [sx MTC1 4] $yzt 0.3
+via2 $xz $yzt
 via2 $xz $yz
-vwire m3 $xz $yz $y3 0.4
+vwire m3 $xz $yz $yzt 0.4
 
 # code inverters: outputs straight between the pair, inputs down the left side
 set xq0b [sx XIN0 0]
@@ -288,15 +320,11 @@ foreach i {0 1} code [list q0 q1] xq [list $xq0 $xq1] yq [list 58.2 57.5] {
 vwire m3 $xq0 [d SB0 gy] 58.2 0.4
 vwire m3 $xq1 [d SB1 gy] 57.5 0.4
 
-# wells of the inverter and mirror pairs joined in li
+# wells of the inverter pairs joined in li
 set yl [expr {[d XIN0 cy]}]
 rect li [right XIN0] [expr {$yl - 0.085}] [left XIN1] [expr {$yl + 0.085}]
 set yl [expr {[d XIP0 cy]}]
 rect li [right XIP0] [expr {$yl - 0.085}] [left XIP1] [expr {$yl + 0.085}]
-set yl [d MT0 cy]
-foreach {a b} {MT0 MTC0 MTC0 MTC1 MTC1 MT1} {
-    rect li [right $a] [expr {$yl - 0.085}] [left $b] [expr {$yl + 0.085}]
-}
 foreach {a b} {U2_8 SB0 SL1 PBC PBC PLC} {
     set yl [expr {$a eq "PBC" ? [top PBC] - 0.1 : [d $b cy]}]
     if {$a eq "PBC"} {
@@ -308,9 +336,9 @@ foreach {a b} {U2_8 SB0 SL1 PBC PBC PLC} {
 
 # vdd: rails along the array, the pocket rings and a strap on the right edge
 set xv [expr {[lindex $dnw_m 2] + 1.18}]
-vdd_ties $xv 0 {1.0 40.0} [list 4.0 [expr {$ym + 0.0 + 9.0}]]
-mcon [right MT1] [d MT1 cy]
-hwire m1 [right MT1] $xv [d MT1 cy] 0.23
+vdd_ties $xv 0 {1.0 40.0} [list 4.0 [expr {$y_pocket_x + 4.0}]]
+mcon [right MTC1] [d MTC1 cy]
+hwire m1 [right MTC1] $xv [d MTC1 cy] 0.23
 mcon [right XIP1] [d XIP1 cy]
 hwire m1 [right XIP1] $xv [d XIP1 cy] 0.23
 vwire m1 $xv 4.0 $array_y2 0.3
