@@ -28,7 +28,10 @@ hout iout 0 vout_sense 1
 iload_ref pbias 0 dc 40n pwl(0 0 {t_ramp} 40n)
 xpdiode pbias pbias supply supply sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpsource load pbias supply supply sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xndiode load load 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xndiode load load load_return load_return sky130_fd_pr__nfet_01v8 w=0.5 l=5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* The diode's source returns through a source of its own, so a testbench can move the input
+* level that `out` sees across its range.
+vload_return load_return 0 0
 
 * code pins: logic levels riding the bench supply, 2 us edges, 10 kOhm drive
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}

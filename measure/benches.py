@@ -19,11 +19,14 @@ SOURCE = "i(vsignal_sense)"
 INNER = "v(xdut.inner)"
 LEVEL = "v(xdut.vq)"
 SUPPLY = "i(vdd_sense)"
+COMPARATOR_INPUT = "v(out)"
 
 LAST_WINDOW = 2e-3
 SETTLE_BAND = 5e-3
 GAIN_PERIODS = 5
 DEAD_GAIN = 0.1
+THD_TONE_BAND = 1e-3
+LEVEL_BAND = 5e-3
 
 
 def _stimulus(folder):
@@ -31,13 +34,13 @@ def _stimulus(folder):
     return path, read_settings(path)
 
 
-def _tuned_frequency(folder):
+def _tuned_frequency(folder, tolerance=0.015):
     """Return the tone frequency after checking it against the deck's own AC pass."""
     path, settings = _stimulus(folder)
     frequency = setting(settings, "frequency", path)
     table = read_table(folder / "ac.dat")
     centre, _ = response.peak(table.scale, table[OUTPUT])
-    if abs(frequency / centre - 1) > 0.015:
+    if abs(frequency / centre - 1) > tolerance:
         raise MeasureError(f"{path}: tone at {frequency:.6g} Hz, but the AC peak is at {centre:.6g} Hz")
     return frequency, path, settings
 
@@ -69,12 +72,18 @@ def step(folder):
 
 
 def thd(folder):
-    frequency, path, settings = _tuned_frequency(folder)
+    frequency, path, settings = _tuned_frequency(folder, THD_TONE_BAND)
     table = read_table(folder / "thd.dat")
     start = setting(settings, "start", path)
     periods = setting(settings, "periods", path)
     ratio = spectrum.thd(table.scale, table[OUTPUT], frequency, start, periods)
-    return [("thd_pct", 100 * ratio)]
+
+    # check that out sat where the deck was asked to hold it
+    target = setting(settings, "target", path)
+    level = transient.average(table.scale, table[COMPARATOR_INPUT], start, start + periods / frequency)
+    if target > 0 and abs(level - target) > LEVEL_BAND:
+        raise MeasureError(f"{path}: out averaged {level:.4g} V over the window, not the {target:.4g} V asked for")
+    return [("thd_pct", 100 * ratio), ("out_v", level)]
 
 
 def noise(folder):

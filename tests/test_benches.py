@@ -147,23 +147,57 @@ def test_tone_off_the_ac_peak_fails(tmp_path):
     assert "AC peak" in result.stderr
 
 
-def thd_window(tmp_path, record_periods):
+def thd_window(tmp_path, record_periods, target=0.0, frequency=F0):
     """Tune the bench for 10 periods from 1.9 ms and return a time grid of record_periods more."""
     start = 1.9e-3
-    tuned(tmp_path, start=start, periods=10)
+    tuned(tmp_path, start=start, periods=10, target=target)
+    if frequency != F0:
+        write_settings(tmp_path / "stimulus.txt", frequency=frequency, start=start, periods=10, target=target)
     return time_grid(start + record_periods * PERIOD)
+
+
+def comparator_input(time, level):
+    """A diode's level with the output's swing on it, which averages out over whole periods."""
+    return level + tone(time, 0.012)
 
 
 def test_thd(tmp_path):
     time = thd_window(tmp_path, 11)
     output = tone(time, 9e-9) + tone(time, 4.5e-11, 2 * F0, 1.0) + tone(time, 9e-11, 3 * F0, 2.0)
-    write_table(tmp_path / "thd.dat", "time", time, {"v(iout)": output})
-    assert figures(run("thd", tmp_path))["thd_pct"] == pytest.approx(100 * np.hypot(0.005, 0.01), rel=1e-3)
+    write_table(tmp_path / "thd.dat", "time", time, {"v(iout)": output, "v(out)": comparator_input(time, 0.62)})
+    values = figures(run("thd", tmp_path))
+    assert values["thd_pct"] == pytest.approx(100 * np.hypot(0.005, 0.01), rel=1e-3)
+    assert values["out_v"] == pytest.approx(0.62, abs=1e-4)
+
+
+def test_thd_at_a_held_level(tmp_path):
+    time = thd_window(tmp_path, 11, target=0.45)
+    output = tone(time, 9e-9) + tone(time, 9e-11, 2 * F0, 1.0)
+    write_table(tmp_path / "thd.dat", "time", time, {"v(iout)": output, "v(out)": comparator_input(time, 0.451)})
+    values = figures(run("thd", tmp_path))
+    assert values["thd_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert values["out_v"] == pytest.approx(0.451, abs=1e-4)
+
+
+def test_thd_off_its_held_level_fails(tmp_path):
+    time = thd_window(tmp_path, 11, target=0.45)
+    write_table(tmp_path / "thd.dat", "time", time, {"v(iout)": tone(time, 9e-9), "v(out)": comparator_input(time, 0.62)})
+    result = run("thd", tmp_path)
+    assert result.returncode == 1
+    assert "not the 0.45 V asked for" in result.stderr
+
+
+def test_thd_tone_on_the_sweep_grid_fails(tmp_path):
+    time = thd_window(tmp_path, 11, frequency=F0 * 0.997)
+    write_table(tmp_path / "thd.dat", "time", time, {"v(iout)": tone(time, 9e-9), "v(out)": comparator_input(time, 0.62)})
+    result = run("thd", tmp_path)
+    assert result.returncode == 1
+    assert "AC peak" in result.stderr
 
 
 def test_thd_with_too_few_periods_fails(tmp_path):
     time = thd_window(tmp_path, 9)
-    write_table(tmp_path / "thd.dat", "time", time, {"v(iout)": tone(time, 9e-9)})
+    write_table(tmp_path / "thd.dat", "time", time, {"v(iout)": tone(time, 9e-9), "v(out)": comparator_input(time, 0.62)})
     result = run("thd", tmp_path)
     assert result.returncode == 1
     assert "too few periods" in result.stderr
