@@ -27,7 +27,7 @@ First round
      - fatal
      - All-NMOS translinear loop around a flipped voltage follower, with the
        internal level vq one VGS plus a PTAT 0.13 V above vss.
-     - ``supply.settle_mv`` at ss_cold (met, 0.5 mV); every locked row at
+     - ``supply.settle_mv`` at ss_cold (met, 0.65 mV); every locked row at
        ss_cold. The crossings outside CI are not yet run on these cells.
    * - R2
      - A systematic Y to X offset of 0.3 to 0.45 V drives microamps through
@@ -42,20 +42,20 @@ First round
        factors.
      - serious
      - One device type in the loop, X stage at A times I0 with A near 1.4.
-     - ``thd.thd_pct`` at every corner (0.79% at tt).
+     - ``thd.thd_pct`` at every corner (0.72% at tt).
    * - R4
      - Small fast mirrors and a long IQ chain spread Q by 8 to 9% under
        mismatch.
      - serious
      - IQ from switched units on the conveyor's own bias line, large loop
        devices.
-     - ``ac.q`` over 20 samples (met, 1.78 to 2.47), with the records in
+     - ``ac.q`` over 100 samples at each corner (met, 1.65 to 2.46), with the records in
        doc/attempts.
    * - R5
      - DAC off units leaking 1% each pull f0 at N = 1 up.
      - moderate
      - One long drain switch for each bit.
-     - ``ac.f0_ratio`` at ff_hot (15.7) and ``dac_codes.leak_off_pa``.
+     - ``ac.f0_ratio`` at ff_hot (15.5) and ``dac_codes.leak_off_pa``.
    * - R6
      - Reading v(out) puts the comparator diode's log law and noise into THD
        and DR.
@@ -301,7 +301,7 @@ and ``signoff sim signoff/calmbandpass.toml`` (drawn core), 2026-12-24.
      - The output mirrors have a gain of 9/8 in whole fingers. The poles
        were left unequal, because equal poles raised the second harmonic at
        ff_hot from 0.6 to 1.3%.
-     - ``overload_gain`` (1.78 to 1.82), ``tone.gain_f0`` (1.82 to 1.86,
+     - ``overload_gain`` (1.77 to 1.79), ``tone.gain_f0`` (1.80 to 1.82,
        drawn core).
    * - Q4
      - At ff_hot 6 of 10 mismatch samples exceed 1% of THD, while the THD
@@ -324,7 +324,7 @@ and ``signoff sim signoff/calmbandpass.toml`` (drawn core), 2026-12-24.
      - serious
      - Two further attempts and the analysis of what bounds the row, in the
        attempts at the dynamic range row. The row stays open.
-     - ``noise.dr_db`` (35.59 dB at ff_hot, open).
+     - ``noise.dr_db`` (35.43 dB at ff_hot, open).
    * - Q7
      - The 100 x 100 um and 70 x 70 um MIM capacitors of vref exceed the
        kit generator's 30 um.
@@ -337,7 +337,7 @@ and ``signoff sim signoff/calmbandpass.toml`` (drawn core), 2026-12-24.
        the copy's halves have unequal poles.
      - minor
      - With Q1 mended it fell from 0.79 to 0.25% (attempt 6).
-     - ``thd.thd_pct`` at ff_hot (0.63%, drawn core).
+     - ``thd.thd_pct`` at ff_hot (0.83%, drawn core).
    * - Q9
      - The reviewed copy of the output copy lacked junction areas.
      - minor
@@ -368,8 +368,8 @@ change alone, on the schematic and on a stand-in for the drawn core.
      - moderate
      - Kept. The datasheet gives the time for which the comparator must be
        ignored after a code change, from the switch-on testbench.
-     - ``make behaviour`` (switch_on, the down change): 3.97 nA at tt,
-       never above the threshold in that testbench's sequence. The
+     - ``make behaviour`` (switch_on, the down change): 4.03 nA at tt,
+       above the threshold for 0.08 ms in that testbench's sequence. The
        datasheet says to ignore the comparator for 0.1 ms after N falls.
    * - X2
      - The follower loops' phase margin nears 45 degrees once pocket d
@@ -377,7 +377,7 @@ change alone, on the schematic and on a stand-in for the drawn core.
      - moderate
      - XCB is drawn and extracted. The drawn pocket d holds 317 fF
        (cccii) and 324 fF (cccii_q).
-     - ``stability.pm_deg`` (47.0 to 49.8 degrees at the sign-off
+     - ``stability.pm_deg`` (46.9 to 49.7 degrees at the sign-off
        corners, drawn core). By hand at two crossings, with the pockets'
        junctions at their tt value: 45.96 degrees at ss_cap_low and 50.6
        at ss_hot, so ss_cap_low keeps under 1 degree of margin.
@@ -391,5 +391,34 @@ change alone, on the schematic and on a stand-in for the drawn core.
        and the gain after overload.
      - minor
      - None, every row is met.
-     - ``thd.thd_pct`` 0.97% at ss_cold (drawn core); ``q_code3`` 3.07
-       and ``overload_gain`` 1.78 at ss_cold (blocks rows).
+     - ``thd.thd_pct`` 0.88% at ss_cold (drawn core); ``q_code3`` 3.10
+       and ``overload_gain`` 1.79 at ss_cold (blocks rows).
+
+Later findings
+--------------
+
+Faults found in the finished filter by runs that the earlier rows lacked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Q at code 2 left 1.6 to 2.6 in a few of 100 mismatch samples, down
+       to 1.53 at ss_cold.
+     - minor
+     - Larger top mirror and MD1, M3 in conveyor Q, and C1 two units
+       fewer to centre Q.
+     - ``q_mismatch``, 100 samples a corner; ``q_mismatch_cold`` at the
+       crossings.
+   * - L2
+     - THD at ss_cold reached 1.01% with the comparator input at 0.45 V.
+     - minor
+     - The output copy's nfet self-cascode holds 2 UT, and its pole is
+       moved.
+     - ``thd_out_low`` and ``thd_out_high`` at every corner.

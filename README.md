@@ -20,42 +20,46 @@ Three second-generation current-controlled conveyors (CCCII) and two MIM capacit
 
 ## Results
 
-The figures come from `signoff run signoff/calmbandpass.toml` (the specification's rows) in the clean-clone run of `.ci/run` on 2026-12-24 at commit 5c4e7fb, with the core drawn: cccii, cccii_q, cap_c1 and cap_c2 are simulated from their extracted netlists (Magic, capacitance only, with each pocket's junction at the kit's pw2dn value at tt), and idac, bias, vref and outcopy from their schematics with estimated wiring. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and 0 C with high capacitance, and ff at 1.98 V and 70 C with low capacitance. Everything is at N = 15 and Q code 2 unless stated.
+The figures come from `signoff run signoff/calmbandpass.toml` (the specification's rows) on 2026-12-25 at commit 08105fe, with the core drawn: cccii, cccii_q, cap_c1 and cap_c2 are simulated from their extracted netlists (Magic, capacitance only, with each pocket's junction at the kit's pw2dn value at tt), and idac, bias, vref and outcopy from their schematics with estimated wiring. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and 0 C with high capacitance, and ff at 1.98 V and 70 C with low capacitance. Everything is at N = 15 and Q code 2 unless stated.
 
 | figure | typical | corners | limit |
 |---|---|---|---|
-| f0 at N = 15 | 8.64 kHz | 8.15 to 8.78 kHz | 6 to 13 kHz |
-| f0 at N = 1 | 0.539 kHz | 0.508 to 0.563 kHz | |
-| f0 at N = 15 over f0 at N = 1 | 16.05 | 15.58 to 16.06 | 13.5 to 16.5 |
-| Q, code 2 | 1.98 | 1.91 to 2.01 | 1.6 to 2.6 |
-| Q, code 2, 20 mismatch samples at tt | | 1.64 to 2.56 | 1.6 to 2.6 |
-| Q, code 3 | 3.37 | 3.12 to 3.42 | |
-| decay ratio after a step, code 3 | 0.0056 | 0.0024 to 0.0060 | 0.5 at most |
-| decay ratio, 10 mismatch samples at tt | | 0.0003 to 0.0072 | 0.5 at most |
-| gain at f0, transient | 1.86 | 1.81 to 1.86 | 1.6 to 2.6 |
-| rejection at 10 f0 | 36.5 dB | 36.3 to 36.5 dB | 20 dB at least |
-| THD, 0.5 I0 at f0 | 0.75% | 0.66 to 0.96% | 1% at most |
-| THD, 10 mismatch samples at ff_hot (stretch, printed) | | 0.48 to 1.48%, 2 above 1% | |
-| output noise, 100 Hz to 100 kHz | 93.8 pA | 85.9 to 99.5 pA | |
-| dynamic range, 100 Hz to 100 kHz | 36.07 dB | 35.56 to 36.62 dB | 37 dB at least (missed) |
+| f0 at N = 15 | 8.62 kHz | 8.15 to 8.75 kHz | 6 to 13 kHz |
+| f0 at N = 1 | 0.543 kHz | 0.513 to 0.565 kHz | |
+| f0 at N = 15 over f0 at N = 1 | 15.90 | 15.48 to 15.90 | 13.5 to 16.5 |
+| Q, code 2 | 1.94 | 1.91 to 1.94 | 1.6 to 2.6 |
+| Q, code 2, 100 mismatch samples at each corner | 1.69 to 2.45 | 1.65 to 2.46 at ss_cold, 1.72 to 2.37 at ff_hot | 1.6 to 2.6 |
+| Q, code 3 | 3.30 | 3.20 to 3.30 | |
+| decay ratio after a step, code 3 | 0.0033 | 0.0033 to 0.0075 | 0.5 at most |
+| decay ratio, 10 mismatch samples at tt | | 0.0009 to 0.0089 | 0.5 at most |
+| gain at f0, transient | 1.82 | 1.80 to 1.82 | 1.6 to 2.6 |
+| rejection at 10 f0 | 36.1 dB | 35.6 to 36.3 dB | 20 dB at least |
+| THD, 0.5 I0 at f0 | 0.72% | 0.72 to 0.88% | 1% at most |
+| THD, comparator input held at 0.45 V | 0.72% | 0.72 to 0.90% | 1% at most |
+| THD, comparator input held at vdd - 0.25 V | 0.75% | 0.75 to 0.87% | 1% at most |
+| THD, 10 mismatch samples at ff_hot (stretch, printed) | | 0.62 to 1.39%, 2 above 1% | |
+| output noise, 100 Hz to 100 kHz | 92.6 pA | 85.6 to 97.9 pA | |
+| dynamic range, 100 Hz to 100 kHz | 36.02 dB | 35.43 to 36.67 dB | 37 dB at least (missed) |
 | supply current, code 3 | 0.397 uA | | 0.41 uA at most |
-| inner - vq after start-up | 0.025 mV | 0.009 to 0.046 mV | 50 mV at most |
-| smallest phase margin of the local loops | 48.5 deg | 47.0 to 49.8 deg | 45 deg at least |
-| model f0 against the transistor filter's (model against extracted) | 0.088% | 0.088 to 0.153% | 3% at most |
+| inner - vq after start-up | 0.43 mV | 0.39 to 0.65 mV | 50 mV at most |
+| smallest phase margin of the local loops | 48.4 deg | 46.9 to 49.7 deg | 45 deg at least |
+| model f0 against the transistor filter's (model against extracted) | 0.115% | 0.083 to 0.115% | 3% at most |
+
+The THD testbench places its tone at f0 from a fine sweep around the AC peak, and the two rows with the comparator input held at either end of its range move the return of the testbench's input diode. At the four cold crossings (tt at 1.62 and 1.98 V, ss at 1.98 V and ff at 1.62 V, all at 0 C), `make crossings` gives Q from 1.66 to 2.54 over 100 mismatch samples each (`doc/crossings.md`).
 
 The dynamic range row is open. Seven attempts, the last three on the quiet design, and the analysis of what bounds it at 0.41 uA are in `doc/attempts/dynamic_range.md`. The output is conveyor 2's X current inverted.
 
-The project's own rows (`signoff run signoff/blocks.toml` in the same CI run, on the schematic of every cell) ended SIGNOFF OPEN with only the rows in `signoff/pending` open and its two planted faults caught. Among them:
+The project's own rows (`signoff run signoff/blocks.toml` at the same commit, on the schematic of every cell) ended SIGNOFF OPEN with only the rows in `signoff/pending` open and its two planted faults caught. Among them:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| DC current at `out` with no input, over the output for 0.5 I0, N = 15 | 1.77% | 2.70% | 0.86% | 10% at most |
-| the same at N = 1 | 2.71% | 3.83% | 1.34% | 10% at most |
-| output for 0.5 I0 over the output for 10 mV on vdd at 1 kHz | 75.5 dB | 71.9 dB | 75.0 dB | 60 dB at least |
-| the same at f0 (printed) | 35.7 dB | 35.5 dB | 36.1 dB | |
-| start-up at N = 1 from the supply ramp | 9.1 ms | 10.3 ms | 8.0 ms | 12 ms at most |
-| gain at f0 after a 10 I0 overload | 1.82 | 1.78 | 1.81 | 1.6 to 2.6 |
-| THD at N = 1 | 1.23% | 1.35% | 1.28% | 1% at most (missed) |
+| DC current at `out` with no input, over the output for 0.5 I0, N = 15 | 0.38% | 1.15% | 0.31% | 10% at most |
+| the same at N = 1 | 0.54% | 1.60% | 0.69% | 10% at most |
+| output for 0.5 I0 over the output for 10 mV on vdd at 1 kHz | 76.5 dB | 81.1 dB | 75.3 dB | 60 dB at least |
+| the same at f0 (printed) | 37.7 dB | 37.7 dB | 37.3 dB | |
+| start-up at N = 1 from the supply ramp | 8.6 ms | 9.6 ms | 7.7 ms | 12 ms at most |
+| gain at f0 after a 10 I0 overload | 1.79 | 1.79 | 1.77 | 1.6 to 2.6 |
+| THD at N = 1 | 1.15% | 1.26% | 1.29% | 1% at most (missed) |
 
 With no input the comparator testbench made no decision in any of 10 mismatch samples at ff_hot. The conveyors' pocket junctions stand at their tt value at every corner in the netlist that sign-off simulates; `make junction-corners` reruns the benches with each corner's own junction (`doc/notes/pocket-junctions.md`), and it was not rerun after the level-up decoupling grew pocket d.
 
@@ -82,22 +86,23 @@ idac, bias, vref, outcopy and the top cell carry their estimated wiring as capac
 
 ## Layout
 
-Each drawn cell is a short Magic Tcl script in `layout/`, which places the kit's devices and wires them; `make layout` writes the GDS into `build/layout`. Each has its own sign-off configuration of kind analog, `signoff/CELL.toml`: DRC in Magic and KLayout, LVS, extraction, and one row on the cell alone from a short testbench on its extracted netlist. Figures from `signoff run signoff/CELL.toml` on 2026-12-24, each ending SIGNOFF PASS:
+Each drawn cell is a short Magic Tcl script in `layout/`, which places the kit's devices and wires them; `make layout` writes the GDS into `build/layout`. Each has its own sign-off configuration of kind analog, `signoff/CELL.toml`: DRC in Magic and KLayout, LVS, extraction, and one row on the cell alone from a short testbench on its extracted netlist. Figures from `signoff run signoff/CELL.toml` on 2026-12-25 at commit 08105fe, each ending SIGNOFF PASS:
 
 | cell | script | size | area | extracted capacitance | row on the cell alone |
 |---|---|---|---|---|---|
 | cccii | layout/cccii.tcl | 150.5 x 53.4 um | 8040 um2 | 1156 fF | Rx at N = 15: 1.375 to 1.598 MOhm over the three corners (1.450 at tt) |
-| cccii_q | layout/cccii_q.tcl | 113.5 x 67.7 um | 7687 um2 | 1224 fF | Rx at N = 15: 0.927 to 1.075 MOhm (0.976 at tt) |
-| cap_c1 | layout/cap_c1.tcl | 144.0 x 96.0 um | 13824 um2 | 395 fF | C: 8.60 to 11.02 pF (9.77 pF at tt) |
+| cccii_q | layout/cccii_q.tcl | 115.0 x 67.7 um | 7789 um2 | 1382 fF | Rx at N = 15: 0.912 to 1.063 MOhm (0.964 at tt) |
+| cap_c1 | layout/cap_c1.tcl | 144.0 x 96.0 um | 13824 um2 | 382 fF | C: 7.88 to 10.10 pF (8.96 pF at tt) |
 | cap_c2 | layout/cap_c2.tcl | 144.0 x 96.0 um | 13824 um2 | 424 fF | C: 10.03 to 12.86 pF (11.40 pF at tt) |
 
 The extracted capacitance of a conveyor includes its pockets' junctions at the kit's value. The matching drawn:
 
-- The translinear loop of each conveyor is one row of single fingers (W/L 4/1.5) in pocket d, interleaved finger by finger, with a dummy at each end. In cccii the row holds M1A, M1B, MD2, M4, MR1 and MR2, three fingers each, and every device's centroid lies within a sixth of a finger pitch of the row's centre. MD1 has a pocket of its own (m), with a dummy finger at each end. In cccii, M3 shares pocket x with MRC2, the cascode of the second bottom replica, their fingers interleaved (M3, MRC2, M3, MRC2, MRC2, M3) between two dummies; in cccii_q M3 has pocket x to itself.
+- The translinear loop of each conveyor is one row of single fingers (W/L 4/1.5) in pocket d, interleaved finger by finger, with a dummy at each end. In cccii the row holds M1A, M1B, MD2, M4, MR1 and MR2, three fingers each, and every device's centroid lies within a sixth of a finger pitch of the row's centre. MD1 has a pocket of its own (m), with a dummy finger at each end. In cccii, M3 shares pocket x with MRC2, the cascode of the second bottom replica, their fingers interleaved (M3, MRC2, M3, MRC2, MRC2, M3) between two dummies; in cccii_q M3 has pocket x to itself, and MD1 and M3 (three fingers of W/L 12/2 each) are drawn alike in their own pockets.
+- In cccii_q the top mirror's MT0 and MT1 (four fingers of W/L 6/3 each) are interleaved as MT0, MT1, MT1, MT0, MT1, MT0, MT0, MT1 between two dummies, which gives both devices the same centroid and the same spread about it, so a linear or parabolic gradient along the row moves them alike.
 - XCB, the 20/20 um capacitor that holds b to d, stands beside the loop row in pocket d.
 - The pfet source units (PB, PL, and in cccii_q the switched Q units) stand in one array of W/L 8/4 units inside a ring of dummy units.
 - Each pocket is its own p-well inside a deep n-well at vdd, with its p-tap ring and the deep n-well's n-well ring. The pockets' drawn areas and junctions are in `doc/notes/pocket-junctions.md`.
-- C1 and C2 are arrays of unit MIMs inside a ring of dummy units, drawn alike so that they stand side by side with the same surroundings. C1 has four inner sites as dummies, symmetric about the middle column.
+- C1 and C2 are arrays of unit MIMs inside a ring of dummy units, drawn alike so that they stand side by side with the same surroundings. C1 has six inner sites as dummies, a block of two rows by three columns in the middle of the array.
 
 `layout/junctions.py` writes the conveyors' extracted netlists that sign-off simulates: Magic's extraction, with each pocket's plain p-well capacitance replaced by the kit's pw2dn junction for its drawn area and perimeter. `make pictures` draws the pictures below from the GDS through KLayout (`layout/png.py`); they are committed, generated, in `doc/layout/`.
 
@@ -107,7 +112,7 @@ The extracted capacitance of a conveyor includes its pockets' junctions at the k
 | **cap_c1** | **cap_c2** |
 | ![cap_c1](doc/layout/cap_c1.png) | ![cap_c2](doc/layout/cap_c2.png) |
 
-One planted layout fault, `tests/faults/pocket_ring_gap.patch`, leaves a gap in the n-well ring of a pocket in cccii_q; DRC catches it. Two planted slips in the conveyors' schematics are run in `signoff/blocks.toml`: `tests/faults/m4_bulk_on_vss.patch` ties conveyor 2's M4 pocket to vss and fails the Q row at N = 1, and `tests/faults/q_replica_short.patch` enters conveyor Q's Z replica with two fingers of three, which drops the model's current gain for conveyor Q from 0.997 to 0.831 and its Q from 2.02 to 1.34 and fails the model's Q row. A slip of this kind in a drawn cell never reaches the simulation, because `signoff extract` refuses a layout that does not match its schematic (a scratch run with the replica a finger short in layout/cccii_q.tcl: "XMR1 is nfet_01v8 W=12 L=1.5 in the schematic and W=8 L=1.5 in the layout").
+One planted layout fault, `tests/faults/pocket_ring_gap.patch`, leaves a gap in the n-well ring of a pocket in cccii_q; DRC catches it. Two planted slips in the conveyors' schematics are run in `signoff/blocks.toml`: `tests/faults/m4_bulk_on_vss.patch` ties conveyor 2's M4 pocket to vss and fails the Q row at N = 1, and `tests/faults/q_replica_short.patch` enters conveyor Q's Z replica with two fingers of three, which drops the model's Q at code 2 from 1.87 to 1.90 over the corners to 1.32 to 1.36 (blocks run at commit 08105fe) and fails the model's Q row. A slip of this kind in a drawn cell never reaches the simulation, because `signoff extract` refuses a layout that does not match its schematic (a scratch run with the replica a finger short in layout/cccii_q.tcl: "XMR1 is nfet_01v8 W=12 L=1.5 in the schematic and W=8 L=1.5 in the layout").
 
 ## Pins
 
@@ -120,17 +125,17 @@ One planted layout fault, `tests/faults/pocket_ring_gap.patch`, leaves a gap in 
 | n3..n0 | input | static CMOS code N, 1 to 15; N = 0 turns the filter off |
 | q1, q0 | input | static CMOS Q code, IQ/I0 = 1, 1.25, 1.5 and 1.75 for codes 0 to 3 |
 
-The load on `out` must carry its own standing current, larger than the largest current that `out` sinks. Without it the diode turns off on every negative half-cycle and the filter's output is rectified. The peak output current is about 31 nA for 1 I0 at f0 with Q code 3 (gain 3.27 at N = 15, tt, AC run), so 40 nA is the least standing current to use. Set the comparator's threshold on top of the standing current, as the comparator testbench does with a mirror of the input diode into a source of the standing current plus the threshold.
+The load on `out` must carry its own standing current, larger than the largest current that `out` sinks. Without it the diode turns off on every negative half-cycle and the filter's output is rectified. The peak output current is about 29 nA for 1 I0 at f0 with Q code 3 (gain 3.10 at N = 15, tt, AC run of `make plots` at commit 08105fe), so 40 nA is the least standing current to use. Set the comparator's threshold on top of the standing current, as the comparator testbench does with a mirror of the input diode into a source of the standing current plus the threshold.
 
 ## Testbenches
 
-Each testbench is a plain ngspice deck in `benches/`. The filter is driven as its user would drive it (`benches/fixture.spice`): the sensor is a current source with 1 pF and 10 GOhm to a mid-rail level from a resistive divider, iref is 10 nA, the code pins rise with a supply ramp, and `out` feeds a diode-connected nfet of W/L 0.5/5 biased at 40 nA by a pfet source. The output current is read through a 0 V source, and through a current-controlled voltage source for .noise. Each testbench finds its own f0 with an AC pass first. The figures are computed by the Python package `measure` from the files that the decks write.
+Each testbench is a plain ngspice deck in `benches/`. The filter is driven as its user would drive it (`benches/fixture.spice`): the sensor is a current source with 1 pF and 10 GOhm to a mid-rail level from a resistive divider, iref is 10 nA, the code pins rise with a supply ramp, and `out` feeds a diode-connected nfet of W/L 0.5/5 biased at 40 nA by a pfet source, whose return a testbench can move to set the level of `out`. The output current is read through a 0 V source, and through a current-controlled voltage source for .noise. Each testbench finds its own f0 with an AC pass first. The figures are computed by the Python package `measure` from the files that the decks write.
 
 | testbench | analysis | figures |
 |---|---|---|
 | ac | AC at N = 15 and 1, Q codes 2 and 3 | f0_khz, q, f0_ratio, f0_n1_khz, q_n1, q3, q3_n1 |
 | step | transient, current step at Q code 3 | decay_ratio |
-| thd | transient, 0.5 I0 at f0 | thd_pct |
+| thd | transient, 0.5 I0 at f0 (f0 from a fine sweep), with `out` where the fixture's diode puts it or held at 0.45 V or vdd - 0.25 V | thd_pct, out_v |
 | noise | transient fundamental over .noise | dr_db, signal_na, noise_pa |
 | supply | transient from a supply ramp, Q code 3 | idd_ua, settle_mv |
 | tone | transient, tones at f0 and 10 f0 | gain_f0, reject_db |

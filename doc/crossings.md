@@ -12,6 +12,19 @@ The sign-off corners pair slow transistors with cold, low supply and high capaci
 
 `make crossings` runs every testbench once at each crossing through `signoff sim`, without mismatch. `crossings/calmbandpass.toml` and `crossings/blocks.toml` are signoff/calmbandpass.toml and signoff/blocks.toml with the crossings of `crossings/corners.toml` added, so the specification's benches run on the drawn core (cccii, cccii_q, cap_c1 and cap_c2 extracted, with the pocket junctions at their tt value; idac, bias and vref as schematics), and the project's benches on the schematic of every cell. The figures below are from that run on 2026-12-24 (5 minutes on 5 processes). N = 15 and Q code 2 unless stated; a star marks a missed row.
 
+## Q under mismatch at the cold crossings
+
+Q at code 2 spreads widest at 0 C, so `make crossings` also runs the row q_mismatch_cold of `crossings/calmbandpass.toml`, 100 fixed-seed mismatch samples at each of four cold crossings, on the drawn core. Its run on 2026-12-25, on the cells of commit 08105fe, held every sample inside 1.6 to 2.6:
+
+| crossing | process | supply | temperature | R and C | Q, nominal | Q over 100 samples |
+|---|---|---|---|---|---|---|
+| tt_cold_low | tt | 1.62 V | 0 C | typical | 1.920 | 1.661 to 2.482 |
+| tt_cold_high | tt | 1.98 V | 0 C | typical | 1.948 | 1.682 to 2.530 |
+| ss_cold_high | ss | 1.98 V | 0 C | high | 1.950 | 1.680 to 2.541 |
+| ff_cold_low | ff | 1.62 V | 0 C | low | 1.924 | 1.668 to 2.485 |
+
+The other figures below come from the earlier run and were not rerun on these cells.
+
 ## The specification's rows, drawn core
 
 | row | limit | ss_hot | ff_cold_low | ff_hot_low | ss_cap_low | ff_cap_high |

@@ -1,6 +1,6 @@
 # calmbandpass datasheet
 
-calmbandpass is a second-order bandpass filter that works on currents. You place it between a piezoelectric MEMS accelerometer and a current comparator in the always-on vibration channel of a machine-condition sensor chip. It picks one band out of the sensor's signal current and hands it on as a current, so the channel needs no amplifier and no resistor. The centre frequency f0 tunes from about 0.54 to 8.6 kHz in proportion to a bias current I0 = N x iref/16, set by a 4-bit code N. A 2-bit code sets Q to about 1.1, 1.4, 2 or 3.4. The whole filter draws 0.40 uA from 1.8 V, and N = 0 turns it off.
+calmbandpass is a second-order bandpass filter that works on currents. You place it between a piezoelectric MEMS accelerometer and a current comparator in the always-on vibration channel of a machine-condition sensor chip. It picks one band out of the sensor's signal current and hands it on as a current, so the channel needs no amplifier and no resistor. The centre frequency f0 tunes from about 0.54 to 8.6 kHz in proportion to a bias current I0 = N x iref/16, set by a 4-bit code N. A 2-bit code sets Q to about 1.1, 1.4, 1.9 or 3.3. The whole filter draws 0.40 uA from 1.8 V, and N = 0 turns it off.
 
 The filter is three current-controlled conveyors and two MIM capacitors in SKY130. Conveyors 1 and 2 with C2 make a gyrated inductor at the input node `in`, and C1 sits on the same node, so `in` is a parallel resonator. Conveyor Q is wired as a negative conductance on `in` and sets Q = 1/(2 - IQ/I0). The output is conveyor 2's X current, copied out of its second Z terminal and low-passed near 3 f0 half by half in the output copy, which drives `out` inverted through mirrors with a gain of 9/8. Every conveyor's Rx is n UT / 2 I_X, so f0 follows I0 and the Q of each code does not.
 
@@ -22,12 +22,12 @@ Every figure below names its source and its run. Extracted means the drawn core 
 
 | run | what it is |
 |---|---|
-| sign-off | `signoff run signoff/calmbandpass.toml` in the clean-clone CI run of 2026-12-24 at commit 5c4e7fb, extracted, at tt, ss_cold and ff_hot, with 20 mismatch samples at tt where a row asks for them |
-| blocks | `signoff run signoff/blocks.toml` in the same CI run, schematic, at the same three corners |
-| crossings | `make crossings`, 2026-12-24, the same testbenches at the five other corners of `doc/crossings.md`, run before the quiet design and not rerun since; no figure below uses it |
-| table | `make table`, 2026-12-24, the model at every code and corner (`doc/tuning-table.md`) |
-| behaviour | `make behaviour`, 2026-12-24, extracted, the testbenches of `datasheet/calmbandpass.toml` |
-| plots | `make plots`, 2026-12-24, extracted and model, at tt |
+| sign-off | `signoff run signoff/calmbandpass.toml` on 2026-12-25 at commit 08105fe, extracted, at tt, ss_cold and ff_hot, with the mismatch samples that each row asks for |
+| blocks | `signoff run signoff/blocks.toml` at the same commit, schematic, at the same three corners |
+| crossings | `make crossings`, 2026-12-24, the same testbenches at the five other corners of `doc/crossings.md`, run before the quiet design and not rerun since; its Q mismatch row at the four cold crossings was run on 2026-12-25 at commit 08105fe, and only that row's figure below uses it |
+| table | `make table`, 2026-12-25 at commit 08105fe, the model at every code and corner (`doc/tuning-table.md`) |
+| behaviour | `make behaviour`, 2026-12-25 at commit 08105fe, extracted, the testbenches of `datasheet/calmbandpass.toml` |
+| plots | `make plots`, 2026-12-25 at commit 08105fe, extracted and model, at tt |
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high capacitance) and ff_hot (ff, 1.98 V, 70 C, low capacitance). The crossings pair the other ends of process, supply, temperature and capacitance.
 
@@ -42,7 +42,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high capaci
 | n3..n0 | input | static CMOS code N, 1 to 15; N = 0 turns the filter off |
 | q1, q0 | input | static CMOS Q code, IQ/I0 = 1, 1.25, 1.5 and 1.75 for codes 0 to 3 |
 
-The comparator input on `out` must carry a standing current of at least 40 nA of its own. Without it the diode turns off on every negative half-cycle and the output is rectified. The peak output current is about 29 nA for 1 I0 at f0 with Q code 3 (gain 3.12 at N = 15, tt, table), so 40 nA leaves margin. Set the comparator's threshold on top of the standing current. The testbenches decide 4 nA above it, with a mirror of the input diode into a source of 44 nA.
+The comparator input on `out` must carry a standing current of at least 40 nA of its own. Without it the diode turns off on every negative half-cycle and the output is rectified. The peak output current is about 29 nA for 1 I0 at f0 with Q code 3 (gain 3.07 at N = 15, tt, table), so 40 nA leaves margin. Set the comparator's threshold on top of the standing current. The testbenches decide 4 nA above it, with a mirror of the input diode into a source of 44 nA.
 
 The code pins are static levels. They drive the DAC's switches directly and conveyor Q's through two transistor inverters, so the filter has no clocked or sequential logic.
 
@@ -63,36 +63,41 @@ At N = 15 and Q code 2 unless stated. Typical is tt. Minimum and maximum are tak
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| centre frequency f0 | N = 15 | 8.15 | 8.64 | 8.78 | kHz | extracted; sign-off |
-| centre frequency f0 | N = 1 | 0.508 | 0.539 | 0.563 | kHz | extracted; sign-off |
-| tuning ratio f0(N = 15) / f0(N = 1) | | 15.58 | 16.05 | 16.06 | | extracted; sign-off |
-| quality factor | Q code 2 | 1.91 | 1.98 | 2.01 | | extracted; sign-off |
-| quality factor | Q code 2, 20 mismatch samples at tt | 1.64 | | 2.56 | | extracted; sign-off |
-| quality factor | Q code 3 | 3.12 | 3.37 | 3.42 | | extracted; sign-off |
-| quality factor | Q codes 0 and 1, tt | | 1.10, 1.40 | | | model; table |
-| gain at f0, output over input current | transient | 1.81 | 1.86 | 1.86 | | extracted; sign-off |
-| rejection at 10 f0 | gain at f0 over gain at 10 f0 | 36.3 | 36.5 | 36.5 | dB | extracted; sign-off |
-| THD | 0.5 I0 at f0 | 0.66 | 0.75 | 0.96 | % | extracted; sign-off |
-| THD | 0.5 I0 at f0, 10 mismatch samples at ff_hot | 0.48 | | 1.48 | % | extracted; sign-off (stretch row, printed) |
-| THD | 0.5 I0 at f0, N = 1 | 1.23 | 1.23 | 1.35 | % | schematic; blocks |
-| output noise | 100 Hz to 100 kHz | 85.9 | 93.8 | 99.5 | pA rms | extracted; sign-off |
-| dynamic range | 0.5 I0 at f0 over the output noise | 35.56 | 36.07 | 36.62 | dB | extracted; sign-off |
-| supply current | Q code 3, reference excluded | 0.392 | 0.397 | 0.401 | uA | extracted; sign-off |
-| DC current at `out`, no input | N = 15 | -0.23 | -0.15 | -0.07 | nA | schematic; blocks |
-| start-up at N = 1 | supply ramp, inner within 5 mV of vq and `out` within 0.1 nA | 8.0 | 9.1 | 10.3 | ms | schematic; blocks |
-| inner - vq after start-up | Q code 3, supply ramp | 0.009 | 0.025 | 0.046 | mV | extracted; sign-off |
-| decay after a current step | Q code 3, periods 11 to 15 over 1 to 5 | 0.0024 | 0.0056 | 0.0060 | | extracted; sign-off |
-| phase margin of the local loops | N = 1 and 15 | 47.0 | 48.5 | 49.8 | deg | extracted; sign-off |
-| supply ripple at the output | 10 mV at 1 kHz, below the output for 0.5 I0 | 71.9 | 75.5 | 75.5 | dB | schematic; blocks |
-| supply ripple at the output | 10 mV at f0, below the output for 0.5 I0 | 35.5 | 35.7 | 36.1 | dB | schematic; blocks |
-| model f0 against the transistors | N = 15, Q code 2 | 0.088 | 0.088 | 0.153 | % | model and extracted; sign-off |
-| model f0 against the transistors | N = 1, 4, 15 and Q codes 0, 3, tt | 0.08 | | 0.73 | % | model and extracted; table |
+| centre frequency f0 | N = 15 | 8.15 | 8.62 | 8.75 | kHz | extracted; sign-off |
+| centre frequency f0 | N = 1 | 0.513 | 0.543 | 0.565 | kHz | extracted; sign-off |
+| tuning ratio f0(N = 15) / f0(N = 1) | | 15.48 | 15.90 | 15.90 | | extracted; sign-off |
+| quality factor | Q code 2 | 1.91 | 1.94 | 1.94 | | extracted; sign-off |
+| quality factor | Q code 2, 100 mismatch samples at tt | 1.69 | | 2.45 | | extracted; sign-off |
+| quality factor | Q code 2, 100 mismatch samples at ss_cold | 1.65 | | 2.46 | | extracted; sign-off |
+| quality factor | Q code 2, 100 mismatch samples at ff_hot | 1.72 | | 2.37 | | extracted; sign-off |
+| quality factor | Q code 2, 100 mismatch samples at each of the four cold crossings | 1.66 | | 2.54 | | extracted; crossings |
+| quality factor | Q code 3 | 3.20 | 3.30 | 3.30 | | extracted; sign-off |
+| quality factor | Q codes 0 and 1, tt | | 1.08, 1.38 | | | model; table |
+| gain at f0, output over input current | transient | 1.80 | 1.82 | 1.82 | | extracted; sign-off |
+| rejection at 10 f0 | gain at f0 over gain at 10 f0 | 35.6 | 36.1 | 36.3 | dB | extracted; sign-off |
+| THD | 0.5 I0 at f0 | 0.72 | 0.72 | 0.88 | % | extracted; sign-off |
+| THD | 0.5 I0 at f0, comparator input held at 0.45 V | 0.72 | 0.72 | 0.90 | % | extracted; sign-off |
+| THD | 0.5 I0 at f0, comparator input held at vdd - 0.25 V | 0.75 | 0.75 | 0.87 | % | extracted; sign-off |
+| THD | 0.5 I0 at f0, 10 mismatch samples at ff_hot | 0.62 | | 1.39 | % | extracted; sign-off (stretch row, printed) |
+| THD | 0.5 I0 at f0, N = 1 | 1.15 | 1.15 | 1.29 | % | schematic; blocks |
+| output noise | 100 Hz to 100 kHz | 85.6 | 92.6 | 97.9 | pA rms | extracted; sign-off |
+| dynamic range | 0.5 I0 at f0 over the output noise | 35.43 | 36.02 | 36.67 | dB | extracted; sign-off |
+| supply current | Q code 3, reference excluded | 0.393 | 0.397 | 0.401 | uA | extracted; sign-off |
+| DC current at `out`, no input | N = 15 | -0.10 | -0.03 | 0.03 | nA | schematic; blocks |
+| start-up at N = 1 | supply ramp, inner within 5 mV of vq and `out` within 0.1 nA | 7.7 | 8.6 | 9.6 | ms | schematic; blocks |
+| inner - vq after start-up | Q code 3, supply ramp | 0.39 | 0.43 | 0.65 | mV | extracted; sign-off |
+| decay after a current step | Q code 3, periods 11 to 15 over 1 to 5 | 0.0033 | 0.0033 | 0.0075 | | extracted; sign-off |
+| phase margin of the local loops | N = 1 and 15 | 46.9 | 48.4 | 49.7 | deg | extracted; sign-off |
+| supply ripple at the output | 10 mV at 1 kHz, below the output for 0.5 I0 | 75.3 | 76.5 | 81.1 | dB | schematic; blocks |
+| supply ripple at the output | 10 mV at f0, below the output for 0.5 I0 | 37.3 | 37.7 | 37.7 | dB | schematic; blocks |
+| model f0 against the transistors | N = 15, Q code 2 | 0.083 | 0.115 | 0.115 | % | model and extracted; sign-off |
+| model f0 against the transistors | N = 1, 4, 15 and Q codes 0, 3, tt | 0.05 | | 0.58 | % | model and extracted; table |
 
-The specification asks for at least 37 dB of dynamic range. The filter gives 35.56 to 36.62 dB at the sign-off corners, 1.4 dB short at ff_hot. No device group holds more than 13% of the output noise, and THD at 0.5 I0 limits how far A can fall (`doc/attempts/dynamic_range.md`). THD at N = 1 is 1.2 to 1.35%, and at ff_hot 2 of 10 mismatch samples exceed 1% at N = 15. All are listed as open in `signoff/pending` or printed as stretch rows.
+The specification asks for at least 37 dB of dynamic range. The filter gives 35.43 to 36.67 dB at the sign-off corners, 1.6 dB short at ff_hot. No device group holds more than 13% of the output noise, and THD at 0.5 I0 limits how far A can fall (`doc/attempts/dynamic_range.md`). THD at N = 1 is 1.15 to 1.29%, and at ff_hot 2 of 10 mismatch samples exceed 1% at N = 15. All are listed as open in `signoff/pending` or printed as stretch rows.
 
 ## Tuning
 
-f0 is set by N. Q is set by the Q code and stays within a few percent over N. `doc/tuning-table.md` lists the model's f0, Q and gain at f0 for every N and Q code at each sign-off corner. At tt, f0 at Q code 2 runs from 0.538 kHz at N = 1 to 8.64 kHz at N = 15 in the model, about 0.58 kHz a step, and a higher Q code lowers f0 slightly (0.8% from code 2 to code 3 at N = 15). The gain at f0 follows Q: 1.00, 1.31, 1.85 and 3.12 for codes 0 to 3 at N = 15.
+f0 is set by N. Q is set by the Q code and stays within a few percent over N. `doc/tuning-table.md` lists the model's f0, Q and gain at f0 for every N and Q code at each sign-off corner. At tt, f0 at Q code 2 runs from 0.543 kHz at N = 1 to 8.64 kHz at N = 15 in the model, about 0.58 kHz a step, and a higher Q code lowers f0 slightly (0.8% from code 2 to code 3 at N = 15). The gain at f0 follows Q: 0.99, 1.28, 1.82 and 3.07 for codes 0 to 3 at N = 15.
 
 f0 follows iref. Use a reference that is flat over temperature if f0 must be, because the filter's own f0 drifts with temperature at a flat iref (see below).
 
@@ -106,11 +111,11 @@ f0 follows iref. Use a reference that is flat over temperature if f0 must be, be
 
 ## Behaviour to design around
 
-The figures in this section come from the behaviour run (`make behaviour`, 2026-12-24), which runs the testbenches of `datasheet/calmbandpass.toml` on the drawn core at tt and at tt_cold and tt_hot (tt at 0 C and 70 C). N = 15 and Q code 2 unless stated. The output current is counted positive into the comparator input.
+The figures in this section come from the behaviour run (`make behaviour`, 2026-12-25 at commit 08105fe), which runs the testbenches of `datasheet/calmbandpass.toml` on the drawn core at tt and at tt_cold and tt_hot (tt at 0 C and 70 C). N = 15 and Q code 2 unless stated. The output current is counted positive into the comparator input.
 
 ### Temperature and reference current
 
-At a flat iref of 10 nA, f0 falls with temperature by -0.25%/K of its value at 27 C (9.27, 8.64 and 7.77 kHz at 0, 27 and 70 C, `ac` testbench). f0 follows iref closely. At 5, 10 and 15 nA it is 4.29, 8.64 and 12.94 kHz at tt, so a change of iref moves f0 by 1.000 times as much in proportion (0.990 at 0 C, 1.005 at 70 C, `iref_tracking` testbench). If f0 must hold over temperature, give the filter a reference current that rises by about 0.25%/K.
+At a flat iref of 10 nA, f0 falls with temperature by -0.24%/K of its value at 27 C (9.24, 8.63 and 7.77 kHz at 0, 27 and 70 C, `ac` testbench). f0 follows iref closely. At 5, 10 and 15 nA it is 4.30, 8.63 and 12.89 kHz at tt, so a change of iref moves f0 by 0.996 times as much in proportion (0.986 at 0 C, 1.001 at 70 C, `iref_tracking` testbench). If f0 must hold over temperature, give the filter a reference current that rises by about 0.24%/K.
 
 ### Switch-on and code changes
 
@@ -118,23 +123,23 @@ A code change is a large step of every bias current, and the resonator answers i
 
 | change | peak output current | peak at | output stays within the comparator's 4 nA threshold after | inner within 5 mV of vq after |
 |---|---|---|---|---|
-| N from 0 to 15, 3 ms after the supply ramp | 3.0 I0 (2.5 to 4.9) | 0.49 ms | 0.62 ms (0.59 to 0.65) | 0.60 ms (0.57 to 0.63) |
-| N from 0 to 15, after 1.5 s at N = 0 | 5.5 I0 (5.2 to 5.8) | 0.23 ms | 0.42 ms (0.40 to 0.45) | 0.40 ms (0.37 to 0.47) |
-| N from 0 to 1, 3 ms after the supply ramp | 4.9 I0 at N = 1 (3.9 to 5.9) | 6.2 ms | never above the threshold | 8.8 ms (8.5 to 9.2) |
-| N from 15 to 1 | 6.4 I0 at N = 1 (5.8 to 6.4) | 0.08 ms | never above the threshold | 2.0 ms (1.8 to 2.2) |
-| N from 1 to 15 | 4.4 I0 (4.1 to 4.6) | 0.12 ms | 0.27 ms (0.25 to 0.31) | 0.25 ms (0.23 to 0.28) |
+| N from 0 to 15, 3 ms after the supply ramp | 3.2 I0 (2.5 to 5.3) | 0.49 ms | 0.63 ms (0.59 to 0.65) | 0.60 ms (0.57 to 0.63) |
+| N from 0 to 15, after 1.5 s at N = 0 | 5.4 I0 (5.0 to 5.7) | 0.23 ms | 0.42 ms (0.39 to 0.46) | 0.39 ms (0.36 to 0.45) |
+| N from 0 to 1, 3 ms after the supply ramp | 5.0 I0 at N = 1 (3.9 to 5.7) | 6.2 ms | never above the threshold | 8.8 ms (8.5 to 9.2) |
+| N from 15 to 1 | 6.5 I0 at N = 1 (5.9 to 6.5) | 0.07 ms | 0.08 ms (never above the threshold at 70 C) | 2.0 ms (1.8 to 2.2) |
+| N from 1 to 15 | 4.3 I0 (4.0 to 4.5) | 0.13 ms | 0.27 ms (0.25 to 0.31) | 0.25 ms (0.23 to 0.28) |
 
-The first figure is at tt and the range in parentheses spans 0 to 70 C. I0 is that of the new code. After a switch-on to N = 15 the output also swings to -47 nA, past the 40 nA standing current of the comparator input, so the input diode turns off for a moment. Ignore the comparator for 0.7 ms after N goes up from 0 to 15 and for 0.3 ms after any other step up. When N falls from 15 to 1 the output peaks at 3.97 nA at tt, just under the threshold, and a review run with a longer time at N = 15 before the change saw 4.45 nA at tt and 5.33 nA at ff_hot for 46 to 70 us, so ignore the comparator for 0.1 ms after N falls as well. A start-up charger in vref brings the filtered levels up from either rail, so the start at N = 1 takes about 9 ms from the supply ramp.
+The first figure is at tt and the range in parentheses spans 0 to 70 C. I0 is that of the new code. After a switch-on to N = 15 the output also swings to -48 nA, past the 40 nA standing current of the comparator input, so the input diode turns off for a moment. Ignore the comparator for 0.7 ms after N goes up from 0 to 15 and for 0.35 ms after any other step up. When N falls from 15 to 1 the output peaks at 4.03 nA at tt, just over the threshold, for 0.08 ms, and a review run with a longer time at N = 15 before the change saw 4.45 nA at tt and 5.33 nA at ff_hot for 46 to 70 us on the cells of that time, so ignore the comparator for 0.1 ms after N falls as well. A start-up charger in vref brings the filtered levels up from either rail, so the start at N = 1 takes about 9 ms from the supply ramp.
 
 At power-up with N = 15 and Q code 3 (a 50 us supply ramp, as the supply testbench runs it), inner is within 5 mV of vq from 0.83 ms after the ramp begins (plots run, `startup.png` above, which also shows the supply current's surge at wake-up).
 
 ### Supply current with the filter off
 
-At N = 0 the supply current is 0.43 nA at tt (0.40 nA at 0 C, 0.49 nA at 70 C), reference current excluded. It settles only after about 0.7 s, while the bias line bp drifts down from 1.78 V to 1.23 V with no DAC current to hold it. That drift also sets the state the filter starts from, which is why the switch-on after 1.5 s differs from the one after 3 ms.
+At N = 0 the supply current is 0.45 nA at tt (0.41 nA at 0 C, 0.54 nA at 70 C), reference current excluded. It settles only after about 0.7 s, while the bias line bp drifts down from 1.78 V to 1.23 V with no DAC current to hold it. That drift also sets the state the filter starts from, which is why the switch-on after 1.5 s differs from the one after 3 ms.
 
 ### Recovery after a burst
 
-After 2 ms of an input of 5 I0 at f0, which drives the filter far beyond its linear range, the output at f0 for 0.1 I0 is back within 10% of its final level in 0.35 ms (0.33 to 0.39 ms over 0 to 70 C), and the gain after is 1.86 (`overload` testbench with `--at overload_level=5`). The project's overload row, with 10 I0, is met at every corner of the blocks run.
+After 2 ms of an input of 5 I0 at f0, which drives the filter far beyond its linear range, the output at f0 for 0.1 I0 is back within 10% of its final level in 0.35 ms (0.33 to 0.39 ms over 0 to 70 C), and the gain after is 1.82 (`overload` testbench with `--at overload_level=5`). The project's overload row, with 10 I0, is met at every corner of the blocks run.
 
 ## Verilog-A model
 
@@ -157,7 +162,7 @@ The model is linear. It gives f0, Q and gain but no distortion, noise or large-s
 | cell | size | area |
 |---|---|---|
 | cccii (two instances) | 150.5 x 53.4 um | 8040 um2 |
-| cccii_q | 113.5 x 67.7 um | 7687 um2 |
+| cccii_q | 115.0 x 67.7 um | 7789 um2 |
 | cap_c1 | 144.0 x 96.0 um | 13824 um2 |
 | cap_c2 | 144.0 x 96.0 um | 13824 um2 |
 

@@ -102,3 +102,7 @@ The output sine is fixed by the specification's input of 0.5 I0 and by Q, so DR 
 **The cancellation that sets Q.** At Q code 2 the damping at `in` is G1 + G2 - GQ = 0.5 G, while conveyors 1, 2 and Q together present 3.5 G, and each adds noise in proportion to its conductance. Conveyor 1, conveyor Q and vref (which reaches `in` through conveyor Q) inject 52.5% of the output noise at ff_hot. If the same Q came from a single damping conductance of 0.5 G with the shot noise of a conveyor of that size, those 52.5% would fall to about a seventh, a gain near 2.6 dB (an estimate from the budget's shares, not simulated). The cancellation is the price of setting Q by a negative conductance in this architecture.
 
 **What it would take.** 37 dB at every corner with THD under 1% needs one of: an output path whose linearity does not rest on conveyor 2's sinh law, so that A can fall to about 0.9; a resonator that sets Q without cancelling a larger loss at `in`; or, within this architecture, about 0.1 uA more for the vqx follower and the follower sources of conveyors 2 and Q. By the estimates above that buys about 0.7 dB, still short of the 1.4 dB missing at ff_hot, and the 0.41 uA row does not leave that current. The row therefore stays open with its best figure, 35.56 dB at ff_hot, 36.07 dB at tt and 36.62 dB at ss_cold (attempt 6 with C1 one unit smaller).
+
+## After Q was centred for mismatch (2026-12-25)
+
+The Q mismatch row now runs 100 samples at each corner, and C1 went from 24 to 22 units to centre Q in its range (`doc/attempts/q_mismatch.md`). Q at code 2 fell from 1.98 to 1.94 at tt, the signal at f0 fell with it, and `signoff run signoff/calmbandpass.toml` at commit 08105fe gives 35.43 dB at ff_hot, 36.02 dB at tt and 36.67 dB at ss_cold, against 35.56, 36.07 and 36.62 dB before. The row's best figure stays 35.56 dB at ff_hot.
