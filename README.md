@@ -1,6 +1,6 @@
 # calmbandpass
 
-calmbandpass is a second-order current-mode bandpass filter for the always-on vibration channel of a machine-condition sensor chip, in SKY130. It takes the signal current of a piezoelectric MEMS accelerometer and hands a bandpass-filtered current to a current comparator. The centre frequency tunes from 0.6 to 9 kHz in proportion to one bias current I0 = N x 0.625 nA, set by a 4-bit code N, and Q is set by a 2-bit code. The filter draws about 0.4 uA from 1.8 V and has no resistor.
+calmbandpass is a second-order current-mode bandpass filter for the always-on vibration channel of a machine-condition sensor chip, in SKY130. It takes the signal current of a piezoelectric MEMS accelerometer and hands a bandpass-filtered current to a current comparator. The centre frequency tunes from about 0.54 to 8.6 kHz in proportion to one bias current I0 = N x 0.625 nA, set by a 4-bit code N, and Q is set by a 2-bit code. The filter draws about 0.4 uA from 1.8 V and has no resistor.
 
 Three second-generation current-controlled conveyors (CCCII) and two MIM capacitors make a parallel resonator at the input node `in`. Conveyors 1 and 2 and C2 form a gyrated inductor, and conveyor Q is wired as a negative conductance that sets Q = 1/(2 - IQ/I0). The output is conveyor 2's X current, copied out of its second Z terminal and low-passed near 3 f0, half by half, in the output copy, which hands it to `out` inverted. Each conveyor's class-AB input is an all-NMOS translinear loop in weak inversion around a flipped voltage follower, with every loop device in its own deep-n-well pocket and its bulk on its source, so Rx = n UT / 2 I_X is linear in 1/I0 over the whole tuning range. The filter follows the frequency-agile bandpass of Lakys, Godara and Fabre as presented in H. Kuntman, "Second-Generation Current Controlled Conveyor (CCCII)" (section on filter realizations), moved from bipolar transistors to MOS in weak inversion.
 
@@ -55,11 +55,13 @@ The project's own rows (`signoff run signoff/blocks.toml` at the same commit, on
 |---|---|---|---|---|
 | DC current at `out` with no input, over the output for 0.5 I0, N = 15 | 0.38% | 1.15% | 0.31% | 10% at most |
 | the same at N = 1 | 0.54% | 1.60% | 0.69% | 10% at most |
-| output for 0.5 I0 over the output for 10 mV on vdd at 1 kHz | 76.5 dB | 81.1 dB | 75.3 dB | 60 dB at least |
-| the same at f0 (printed) | 37.7 dB | 37.7 dB | 37.3 dB | |
+| output for 0.5 I0 over the output for 10 mV on vdd at 1 kHz, with the sensor returned to a mid-rail from two 4 MOhm resistors and 100 pF | 76.5 dB | 81.1 dB | 75.3 dB | 60 dB at least |
+| the same at f0, with the same mid-rail (printed) | 37.7 dB | 37.7 dB | 37.3 dB | |
 | start-up at N = 1 from the supply ramp | 8.6 ms | 9.6 ms | 7.7 ms | 12 ms at most |
 | gain at f0 after a 10 I0 overload | 1.79 | 1.79 | 1.77 | 1.6 to 2.6 |
 | THD at N = 1 | 1.15% | 1.26% | 1.29% | 1% at most (missed) |
+
+A mid-rail that follows the supply unfiltered passes its ripple to `in` through the sensor's 1 pF, and the rejection at f0 is then much lower.
 
 With no input the comparator testbench made no decision in any of 10 mismatch samples at ff_hot. The conveyors' pocket junctions stand at their tt value at every corner in the netlist that sign-off simulates; `make junction-corners` reruns the benches with each corner's own junction (`doc/notes/pocket-junctions.md`), and it was not rerun after the level-up decoupling grew pocket d.
 
@@ -121,7 +123,7 @@ One planted layout fault, `tests/faults/pocket_ring_gap.patch`, leaves a gap in 
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 | iref | input | 10 nA sourced into the pin, held below vdd - 0.4 V |
 | in | input | sensor current, returned through the sensor's 1 pF and 10 GOhm to a mid-rail level; `in` itself sits at vq (0.3 to 0.6 V) |
-| out | output | Z output current, class AB with no standing current, into a diode-connected load held at 0.45 V to vdd - 0.25 V that carries a standing current of at least 40 nA |
+| out | output | Z output current, class AB, with no standing current but what mismatch leaves, into a diode-connected load held at 0.45 V to vdd - 0.25 V that carries a standing current of at least 40 nA |
 | n3..n0 | input | static CMOS code N, 1 to 15; N = 0 turns the filter off |
 | q1, q0 | input | static CMOS Q code, IQ/I0 = 1, 1.25, 1.5 and 1.75 for codes 0 to 3 |
 

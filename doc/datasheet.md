@@ -38,7 +38,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high capaci
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 10 nA sourced into the pin, which sits near 0.73 V, so hold the source's node below vdd - 0.4 V |
 | in | input | sensor current, returned through the sensor's 1 pF and 10 GOhm to a mid-rail level; `in` itself sits at vq (0.3 to 0.6 V) |
-| out | output | Z output current, class AB and inverted, into a diode-connected load held at 0.45 V to vdd - 0.25 V; with no input it carries at most 0.23 nA at N = 15 and 0.023 nA at N = 1 (blocks) |
+| out | output | Z output current, class AB and inverted, into a diode-connected load held at 0.45 V to vdd - 0.25 V; with no input and without mismatch it carries at most 0.10 nA at N = 15 and 0.010 nA at N = 1 (blocks); mismatch spreads it much wider, over a large part of the comparator's 4 nA threshold |
 | n3..n0 | input | static CMOS code N, 1 to 15; N = 0 turns the filter off |
 | q1, q0 | input | static CMOS Q code, IQ/I0 = 1, 1.25, 1.5 and 1.75 for codes 0 to 3 |
 
@@ -88,10 +88,12 @@ At N = 15 and Q code 2 unless stated. Typical is tt. Minimum and maximum are tak
 | inner - vq after start-up | Q code 3, supply ramp | 0.39 | 0.43 | 0.65 | mV | extracted; sign-off |
 | decay after a current step | Q code 3, periods 11 to 15 over 1 to 5 | 0.0033 | 0.0033 | 0.0075 | | extracted; sign-off |
 | phase margin of the local loops | N = 1 and 15 | 46.9 | 48.4 | 49.7 | deg | extracted; sign-off |
-| supply ripple at the output | 10 mV at 1 kHz, below the output for 0.5 I0 | 75.3 | 76.5 | 81.1 | dB | schematic; blocks |
-| supply ripple at the output | 10 mV at f0, below the output for 0.5 I0 | 37.3 | 37.7 | 37.7 | dB | schematic; blocks |
+| supply ripple at the output | 10 mV at 1 kHz, below the output for 0.5 I0, with the sensor returned to a mid-rail from two 4 MOhm resistors and 100 pF | 75.3 | 76.5 | 81.1 | dB | schematic; blocks |
+| supply ripple at the output | 10 mV at f0, below the output for 0.5 I0, with the same mid-rail | 37.3 | 37.7 | 37.7 | dB | schematic; blocks |
 | model f0 against the transistors | N = 15, Q code 2 | 0.083 | 0.115 | 0.115 | % | model and extracted; sign-off |
 | model f0 against the transistors | N = 1, 4, 15 and Q codes 0, 3, tt | 0.05 | | 0.58 | % | model and extracted; table |
+
+A mid-rail that follows the supply unfiltered passes its ripple to `in` through the sensor's 1 pF, and the supply rejection at f0 is then much lower than in the table.
 
 The specification asks for at least 37 dB of dynamic range. The filter gives 35.43 to 36.67 dB at the sign-off corners, 1.6 dB short at ff_hot. No device group holds more than 13% of the output noise, and THD at 0.5 I0 limits how far A can fall (`doc/attempts/dynamic_range.md`). THD at N = 1 is 1.15 to 1.29%, and at ff_hot 2 of 10 mismatch samples exceed 1% at N = 15. All are listed as open in `signoff/pending` or printed as stretch rows.
 
