@@ -42,11 +42,7 @@ if target > 0
     let step = step + 1
   end
 end
-op
-let level = v(out)
 echo "target = $&target" > stimulus.txt
-echo "level = $&level" >> stimulus.txt
-destroy all
 
 * find f0 on the sweep's grid, then on a fine grid around it
 ac dec 200 100 100k
