@@ -76,7 +76,9 @@ signoff:
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ss_cap_low ff_cap_high
 BLOCK_BENCHES := conveyor_dc vref compliance dac_codes ac overload ripple code_change thd comparator
 COLD_CROSSINGS := tt_cold_low tt_cold_high ss_cold_high ff_cold_low
-crossings: $(CROSSINGS:%=build/crossings/out/%.txt) build/crossings/out/q_mismatch_cold.txt
+SEED2_CORNERS := ss_cold tt ff_hot $(COLD_CROSSINGS)
+crossings: $(CROSSINGS:%=build/crossings/out/%.txt) build/crossings/out/q_mismatch_cold.txt \
+  build/crossings/out/q_mismatch_seed2.txt
 
 # one crossing: the locked rows' benches on the drawn core, the project's rows on the schematic
 # signoff sim exits nonzero when a row misses, which a crossing may, so a run fails here only
@@ -106,6 +108,21 @@ build/crossings/out/q_mismatch_cold.txt: layout
 	  signoff sim crossings/calmbandpass.toml ac --corner $$corner --samples 100 --out build/crossings/$$corner.q_mismatch \
 	    > $$log 2>&1; \
 	  grep -E "^row q_mismatch_cold, (met|missed)" $$log >> $@.part || { cat $$log; echo "no q_mismatch_cold figure at $$corner"; exit 1; }; \
+	done
+	@mv $@.part $@
+	@cat $@
+
+# Q over a second draw of 300 mismatch samples (seed 2) at the sign-off corners and the
+# cold crossings, on the drawn core
+build/crossings/out/q_mismatch_seed2.txt: layout
+	@mkdir -p build/crossings/out
+	@rm -f $@.part
+	@for corner in $(SEED2_CORNERS); do \
+	  log=build/crossings/$$corner.q_mismatch_seed2.txt; \
+	  echo "== q_mismatch, seed 2, at $$corner"; \
+	  signoff sim crossings/calmbandpass.toml ac --corner $$corner --samples 300 --seed 2 \
+	    --out build/crossings/$$corner.q_mismatch_seed2 > $$log 2>&1; \
+	  grep -E "^row q_mismatch, (met|missed)" $$log >> $@.part || { cat $$log; echo "no q_mismatch figure at $$corner"; exit 1; }; \
 	done
 	@mv $@.part $@
 	@cat $@

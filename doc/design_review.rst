@@ -422,3 +422,10 @@ Faults found in the finished filter by runs that the earlier rows lacked.
      - The output copy's nfet self-cascode holds 2 UT, and its pole is
        moved.
      - ``thd_out_low`` and ``thd_out_high`` at every corner.
+   * - L3
+     - A second draw of 300 mismatch samples gave Q from 1.57 to 2.78 at
+       ss_cold.
+     - major
+     - None kept. Narrowing the spread costs phase margin or THD (three
+       attempts).
+     - ``make crossings``, second draw; listed unmet.

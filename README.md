@@ -29,6 +29,7 @@ The figures come from `signoff run signoff/calmbandpass.toml` (the specification
 | f0 at N = 15 over f0 at N = 1 | 15.90 | 15.48 to 15.90 | 13.5 to 16.5 |
 | Q, code 2 | 1.94 | 1.91 to 1.94 | 1.6 to 2.6 |
 | Q, code 2, 100 mismatch samples at each corner | 1.69 to 2.45 | 1.65 to 2.46 at ss_cold, 1.72 to 2.37 at ff_hot | 1.6 to 2.6 |
+| Q, code 2, second draw of 300 mismatch samples (missed) | 1.61 to 2.77, 1 outside | 1.57 to 2.78 at ss_cold (2 outside), 1.63 to 2.66 at ff_hot (1 outside) | 1.6 to 2.6 |
 | Q, code 3 | 3.30 | 3.20 to 3.30 | |
 | decay ratio after a step, code 3 | 0.0033 | 0.0033 to 0.0075 | 0.5 at most |
 | decay ratio, 10 mismatch samples at tt | | 0.0009 to 0.0089 | 0.5 at most |
@@ -45,7 +46,9 @@ The figures come from `signoff run signoff/calmbandpass.toml` (the specification
 | smallest phase margin of the local loops | 48.4 deg | 46.9 to 49.7 deg | 45 deg at least |
 | model f0 against the transistor filter's (model against extracted) | 0.115% | 0.083 to 0.115% | 3% at most |
 
-The THD testbench places its tone at f0 from a fine sweep around the AC peak, and the two rows with the comparator input held at either end of its range move the return of the testbench's input diode. At the four cold crossings (tt at 1.62 and 1.98 V, ss at 1.98 V and ff at 1.62 V, all at 0 C), `make crossings` gives Q from 1.66 to 2.54 over 100 mismatch samples each (`doc/crossings.md`).
+The THD testbench places its tone at f0 from a fine sweep around the AC peak, and the two rows with the comparator input held at either end of its range move the return of the testbench's input diode. At the four cold crossings (tt at 1.62 and 1.98 V, ss at 1.98 V and ff at 1.62 V, all at 0 C), `make crossings` gives Q from 1.66 to 2.54 over 100 mismatch samples each (`doc/crossings.md`). The second draw of Q comes from `make crossings` as well, 300 samples with seed 2 at the sign-off corners and the cold crossings on the cells of commit 08105fe, run on 2026-12-25. At the cold crossings it gives 1.58 to 2.90, with two samples outside at each.
+
+The Q mismatch row is open. The first draw holds at every corner, but in the second one part (sample 20237) lies above 2.6 at every corner, up to 2.90 at ss at 1.98 V and 0 C, and another lies just below 1.6 at every corner at 0 C. Three attempts and the analysis in `doc/attempts/q_mismatch.md` show that the area which would narrow the spread enough costs the follower loops' phase margin, or THD when CF restores it, so the row is listed in `signoff/pending` as unmet with the figures of both draws.
 
 The dynamic range row is open. Seven attempts, the last three on the quiet design, and the analysis of what bounds it at 0.41 uA are in `doc/attempts/dynamic_range.md`. The output is conveyor 2's X current inverted.
 

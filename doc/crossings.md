@@ -14,14 +14,14 @@ The sign-off corners pair slow transistors with cold, low supply and high capaci
 
 ## Q under mismatch at the cold crossings
 
-Q at code 2 spreads widest at 0 C, so `make crossings` also runs the row q_mismatch_cold of `crossings/calmbandpass.toml`, 100 fixed-seed mismatch samples at each of four cold crossings, on the drawn core. Its run on 2026-12-25, on the cells of commit 08105fe, held every sample inside 1.6 to 2.6:
+Q at code 2 spreads widest at 0 C, so `make crossings` also runs the row q_mismatch_cold of `crossings/calmbandpass.toml`, 100 fixed-seed mismatch samples at each of four cold crossings, on the drawn core, and a second draw of 300 samples (`--seed 2`) at the same crossings and at tt, ss_cold and ff_hot. Their runs on 2026-12-25, on the cells of commit 08105fe, held every sample of the first draw inside 1.6 to 2.6, and left two samples of the second draw outside at each cold crossing (sample 20237 above, 20055 below). The row stays open in `signoff/pending` (`doc/attempts/q_mismatch.md`).
 
-| crossing | process | supply | temperature | R and C | Q, nominal | Q over 100 samples |
-|---|---|---|---|---|---|---|
-| tt_cold_low | tt | 1.62 V | 0 C | typical | 1.920 | 1.661 to 2.482 |
-| tt_cold_high | tt | 1.98 V | 0 C | typical | 1.948 | 1.682 to 2.530 |
-| ss_cold_high | ss | 1.98 V | 0 C | high | 1.950 | 1.680 to 2.541 |
-| ff_cold_low | ff | 1.62 V | 0 C | low | 1.924 | 1.668 to 2.485 |
+| crossing | process | supply | temperature | R and C | Q, nominal | Q over 100 samples | Q over 300 samples, seed 2 |
+|---|---|---|---|---|---|---|---|
+| tt_cold_low | tt | 1.62 V | 0 C | typical | 1.920 | 1.661 to 2.482 | 1.583 to 2.791 |
+| tt_cold_high | tt | 1.98 V | 0 C | typical | 1.948 | 1.682 to 2.530 | 1.5997 to 2.863 |
+| ss_cold_high | ss | 1.98 V | 0 C | high | 1.950 | 1.680 to 2.541 | 1.596 to 2.901 |
+| ff_cold_low | ff | 1.62 V | 0 C | low | 1.924 | 1.668 to 2.485 | 1.591 to 2.769 |
 
 The other figures below come from the earlier run and were not rerun on these cells.
 

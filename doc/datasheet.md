@@ -24,7 +24,7 @@ Every figure below names its source and its run. Extracted means the drawn core 
 |---|---|
 | sign-off | `signoff run signoff/calmbandpass.toml` on 2026-12-25 at commit 08105fe, extracted, at tt, ss_cold and ff_hot, with the mismatch samples that each row asks for |
 | blocks | `signoff run signoff/blocks.toml` at the same commit, schematic, at the same three corners |
-| crossings | `make crossings`, 2026-12-24, the same testbenches at the five other corners of `doc/crossings.md`, run before the quiet design and not rerun since; its Q mismatch row at the four cold crossings was run on 2026-12-25 at commit 08105fe, and only that row's figure below uses it |
+| crossings | `make crossings`, 2026-12-24, the same testbenches at the five other corners of `doc/crossings.md`, run before the quiet design and not rerun since; its Q mismatch rows (the first draw at the four cold crossings, and a second draw of 300 samples with seed 2 at the sign-off corners and the cold crossings) were run on 2026-12-25 on the cells of commit 08105fe, and only those rows' figures below use it |
 | table | `make table`, 2026-12-25 at commit 08105fe, the model at every code and corner (`doc/tuning-table.md`) |
 | behaviour | `make behaviour`, 2026-12-25 at commit 08105fe, extracted, the testbenches of `datasheet/calmbandpass.toml` |
 | plots | `make plots`, 2026-12-25 at commit 08105fe, extracted and model, at tt |
@@ -71,6 +71,10 @@ At N = 15 and Q code 2 unless stated. Typical is tt. Minimum and maximum are tak
 | quality factor | Q code 2, 100 mismatch samples at ss_cold | 1.65 | | 2.46 | | extracted; sign-off |
 | quality factor | Q code 2, 100 mismatch samples at ff_hot | 1.72 | | 2.37 | | extracted; sign-off |
 | quality factor | Q code 2, 100 mismatch samples at each of the four cold crossings | 1.66 | | 2.54 | | extracted; crossings |
+| quality factor | Q code 2, second draw of 300 mismatch samples at tt (1 outside, missed) | 1.61 | | 2.77 | | extracted; crossings |
+| quality factor | Q code 2, second draw of 300 mismatch samples at ss_cold (2 outside, missed) | 1.57 | | 2.78 | | extracted; crossings |
+| quality factor | Q code 2, second draw of 300 mismatch samples at ff_hot (1 outside, missed) | 1.63 | | 2.66 | | extracted; crossings |
+| quality factor | Q code 2, second draw of 300 mismatch samples at each of the four cold crossings (2 outside at each, missed) | 1.58 | | 2.90 | | extracted; crossings |
 | quality factor | Q code 3 | 3.20 | 3.30 | 3.30 | | extracted; sign-off |
 | quality factor | Q codes 0 and 1, tt | | 1.08, 1.38 | | | model; table |
 | gain at f0, output over input current | transient | 1.80 | 1.82 | 1.82 | | extracted; sign-off |
@@ -95,7 +99,7 @@ At N = 15 and Q code 2 unless stated. Typical is tt. Minimum and maximum are tak
 
 A mid-rail that follows the supply unfiltered passes its ripple to `in` through the sensor's 1 pF, and the supply rejection at f0 is then much lower than in the table.
 
-The specification asks for at least 37 dB of dynamic range. The filter gives 35.43 to 36.67 dB at the sign-off corners, 1.6 dB short at ff_hot. No device group holds more than 13% of the output noise, and THD at 0.5 I0 limits how far A can fall (`doc/attempts/dynamic_range.md`). THD at N = 1 is 1.15 to 1.29%, and at ff_hot 2 of 10 mismatch samples exceed 1% at N = 15. All are listed as open in `signoff/pending` or printed as stretch rows.
+The specification asks for at least 37 dB of dynamic range. The filter gives 35.43 to 36.67 dB at the sign-off corners, 1.6 dB short at ff_hot. No device group holds more than 13% of the output noise, and THD at 0.5 I0 limits how far A can fall (`doc/attempts/dynamic_range.md`). THD at N = 1 is 1.15 to 1.29%, and at ff_hot 2 of 10 mismatch samples exceed 1% at N = 15. Q stays within 1.6 to 2.6 in the first draw of mismatch samples, but not in the second, where one part reaches 2.90 at ss at 1.98 V and 0 C. Narrowing the spread enough takes more area on the follower loops' low-impedance node than their phase margin and THD allow (`doc/attempts/q_mismatch.md`). All are listed as open in `signoff/pending` or printed as stretch rows.
 
 ## Tuning
 

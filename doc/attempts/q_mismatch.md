@@ -1,6 +1,6 @@
 # Attempts at the Q mismatch row
 
-The row asks for Q between 1.6 and 2.6 in each of 100 fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, at N = 15 and Q code 2, on the drawn core. The row q_mismatch_cold of `crossings/calmbandpass.toml` asks the same at four cold crossings (tt at 1.62 and 1.98 V, ss at 1.98 V and ff at 1.62 V, all at 0 C), and `make crossings` runs it. Until 2026-12-25 the row ran 20 samples at tt alone, and the attempts of the first section were made against that row. Each figure comes from `signoff sim signoff/calmbandpass.toml ac` (or `crossings/calmbandpass.toml`) with the samples given, on the date given.
+The row asks for Q between 1.6 and 2.6 in each of 100 fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, at N = 15 and Q code 2, on the drawn core. The row q_mismatch_cold of `crossings/calmbandpass.toml` asks the same at four cold crossings (tt at 1.62 and 1.98 V, ss at 1.98 V and ff at 1.62 V, all at 0 C), and `make crossings` runs it, together with a second draw of 300 samples (seed 2) at the three sign-off corners and the four cold crossings. The first draw holds at every corner, and the second does not. After three attempts against 100 samples a corner (5, 6 and 7 below) the specification's "every mismatch seed" is out of reach within its other rows, and the row is listed in `signoff/pending` as unmet. Until 2026-12-25 the row ran 20 samples at tt alone, and the attempts of the first section were made against that row. Each figure comes from `signoff sim signoff/calmbandpass.toml ac` (or `crossings/calmbandpass.toml`) with the samples given, on the date given.
 
 ## Against 20 samples at tt (2026-12-24)
 
@@ -56,3 +56,62 @@ Scratch variants that were not kept:
 
 Attempt 6 holds the row and the crossings row, with every sample at least 2.3% inside its limits (the highest is 2.541, at ss at 1.98 V and 0 C, and the lowest 1.648, at ss_cold).
 
+## Against a second draw of 300 samples (2026-12-25)
+
+The first draw's samples all stay 2.3% inside, but Q = 1/(2 - GQ/G - phi) turns a rare conductance ratio into a miss. `make crossings` now also runs 300 samples of a second draw (`--seed 2`) at the three sign-off corners and the four cold crossings. On the cells of commit 08105fe:
+
+| corner | Q over 300 samples, seed 2 | outside 1.6 to 2.6 |
+|---|---|---|
+| ss_cold | 1.571 to 2.781 | 2 (samples 20055 and 20237) |
+| tt | 1.609 to 2.770 | 1 (sample 20237) |
+| ff_hot | 1.628 to 2.660 | 1 (sample 20237) |
+| tt_cold_low | 1.583 to 2.791 | 2 |
+| tt_cold_high | 1.5997 to 2.863 | 2 |
+| ss_cold_high | 1.596 to 2.901 | 2 |
+| ff_cold_low | 1.591 to 2.769 | 2 |
+
+Sample 20237 is the highest at every corner and sample 20055 the lowest. The next highest sample reaches only 2.41 (ss_cold_high), so 20237 lies far out in the tail. Its deck at ss_cold, run again with the mismatch switched on in one cell only (MC_MM_SWITCH set to 1 on that cell's subcircuit line and to 0 elsewhere, which leaves every draw in place), gives 2.24 with conveyor Q's devices alone, 2.26 with those of conveyors 1 and 2 alone and 1.91 with none, so both shares must fall. The window of the row is 0.385 to 0.625 in 1/Q, centred at Q = 1.98.
+
+### Where the spread comes from now
+
+The sensitivity study of the section above, rerun on the schematic of these cells at ss_cold (a 2 mV step of each device's threshold, weighted by the kit's sigma for its area), gives a sigma of 0.038 for 1/Q:
+
+| device group | share of the variance of 1/Q |
+|---|---|
+| conveyor Q's bottom replica MR1 | 17% |
+| conveyor Q's level-up diodes MD2 and MD1 | 16% |
+| conveyor 2's loop devices M3, M4, MD1, MD2 | 22% |
+| conveyor 1's loop devices | 14% |
+| conveyor Q's top mirror MT0, MT1 | 9% |
+| the level-up source units PL of the three conveyors | 14% |
+| conveyor Q's M3, conveyor 2's top mirror and the rest | 8% |
+
+Half of the variance sits in devices whose source is d (M4, MD2 and the replicas, with M1 at their density). Their gate capacitance to x and y, which are held by C1, C2 and vq, loads d, the second pole of each conveyor's follower loop, and the loop has 1.9 degrees of margin at ff_hot on the drawn core.
+
+### Attempt 7
+
+The scratch runs below used the schematic with each pocket's junction added as a capacitor at its drawn size, which gives phase margins about 4 degrees below the drawn core's (43.0 against 46.9 degrees at ff_hot for the present cells). Each variant ran the ac, stability, THD and conveyor_dc testbenches at tt, ss_cold and ff_hot.
+
+| variant | sigma of 1/Q, ss_cold | result |
+|---|---|---|
+| 7a: every device on d of the three conveyors twice as wide (24/1.5), conveyors 1 and 2's M3, MD1 and MRC2 at conveyor Q's 36/2, conveyor Q's top mirror 48/3, CF 15 and 19 um | 0.027 | 300 samples of the second draw at ss_cold 1.77 to 2.48 with the nominal at 2.10; rx_tuning 16.51 at tt and 16.60 at ss_cold against 16.5; THD 1.06 to 1.30% against 1% |
+| 7b: as 7a with the devices on d at 12/3 and C1 at 19 units | 0.028 | rx_tuning 16.46; THD 1.08 to 1.11% at ff_hot; phase margin 41.6 degrees |
+| 7c: as 7b with the devices on d at 16/2 | 0.029 | rx_tuning 16.55 at ss_cold; THD 1.14% at ff_hot |
+| 7d: every device on d at 24/3 (four times the area), conveyors 1 and 2's M3 and MD1 unchanged, conveyor Q's top mirror 48/3, CF 15 and 19 um | 0.028 | Q 1.96 to 1.98 and THD 0.67 to 0.99%, but the phase margin 35.2 degrees at ff_hot |
+
+The same runs, one change at a time on the present cells at ff_hot and ss_cold, show where each failure comes from:
+
+| change alone | THD, ss_cold / ff_hot | smallest phase margin | Q, ff_hot |
+|---|---|---|---|
+| none | 0.87 / 0.86% | 43.0 deg | 1.90 |
+| conveyors 1 and 2's M3, MD1 and MRC2 at 36/2 | not run / 1.29% | not run | 2.10 |
+| CF 15 and 19 um | 1.01 / 0.82% | 54.5 deg | 1.97 |
+| devices on d at 24/3 | 0.83 / 0.71% | 19.9 deg | 1.89 |
+| devices on d at 16/2 | 0.86 / 0.89% | 33.8 deg | 1.90 |
+| conveyor Q's top mirror 48/3 | 0.89 / 0.84% | 43.0 deg | 1.92 |
+
+The level-up source units were also tried as stacked pairs of the same 8/4 units, four times the area without a change of length. The pairs passed 12.6% more current than single units against the follower sources, and conveyor 1's loop lost its operating point. The layouts of attempt 7a were drawn (cccii 222.9 x 52.4 um, cccii_q 116.6 x 68.0 um, both SIGNOFF PASS), and not kept.
+
+### Why the row is out of reach
+
+Sample 20237 reaches 2.90 at ss_cold_high, 0.17 below the nominal 1/Q there. With Q centred, bringing it inside the limit needs the sigma of 1/Q to fall by about 30%, and 5% inside by about 40%. Attempts 7a and 7d come near 30% only with two to four times the area of the devices on d. Their capacitance then moves the follower loops' second pole down by more than the loops' margin. A larger CF restores the margin but slows the loops against f0, and THD at ss_cold passes 1% (the CF row above). A faster loop needs more current through d, and the supply row leaves 3% (0.397 of 0.41 uA at tt). The devices off d hold about a third of the variance. Conveyor Q's top mirror can grow, but M3 and MD1 of conveyors 1 and 2 at a lower density move rx_tuning past 16.5 and raise Q and THD, and the source units could not be stacked. The cells therefore stay as attempt 6 left them, and the row is listed in `signoff/pending` with the figures of both draws.
