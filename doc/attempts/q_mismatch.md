@@ -114,4 +114,8 @@ The level-up source units were also tried as stacked pairs of the same 8/4 units
 
 ### Why the row is out of reach
 
-Sample 20237 reaches 2.90 at ss_cold_high, 0.17 below the nominal 1/Q there. With Q centred, bringing it inside the limit needs the sigma of 1/Q to fall by about 30%, and 5% inside by about 40%. Attempts 7a and 7d come near 30% only with two to four times the area of the devices on d. Their capacitance then moves the follower loops' second pole down by more than the loops' margin. A larger CF restores the margin but slows the loops against f0, and THD at ss_cold passes 1% (the CF row above). A faster loop needs more current through d, and the supply row leaves 3% (0.397 of 0.41 uA at tt). The devices off d hold about a third of the variance. Conveyor Q's top mirror can grow, but M3 and MD1 of conveyors 1 and 2 at a lower density move rx_tuning past 16.5 and raise Q and THD, and the source units could not be stacked. The cells therefore stay as attempt 6 left them, and the row is listed in `signoff/pending` with the figures of both draws.
+At ss_cold_high the second draw spans 0.345 to 0.627 in 1/Q (samples 20237 and 20055), against a window 0.240 wide, and the nominal 1/Q moves by 0.012 between the corners. Both samples fit at every corner only if the spread narrows by about 20% and Q sits exactly between them, and with 2% of margin in Q on each side only if it narrows by about 26%. Attempts 7a and 7d narrow it by 27 to 28%, with two to four times the area of the devices on d.
+
+That area moves the follower loops' second pole down by more than the loops' margin. A larger CF restores the margin but slows the loops against f0, and THD at ss_cold passes 1% (the CF row above). A faster loop needs more current through d, and the supply row leaves 3% (0.397 of 0.41 uA at tt). The devices off d hold about a third of the variance. Conveyor Q's top mirror can grow, but M3 and MD1 of conveyors 1 and 2 at a lower density move rx_tuning past 16.5 and raise Q and THD, and the source units could not be stacked. By the study's shares and the runs above, the changes that keep every other row (the larger top mirror, and the area on d whose margin a larger CF can buy back before THD at ss_cold reaches 1%) narrow the spread by about 10% at most.
+
+The cells therefore stay as attempt 6 left them, and the row is listed in `signoff/pending` with the figures of both draws.
