@@ -1,6 +1,6 @@
 # Attempts at the Q mismatch row
 
-The row asks for Q between 1.6 and 2.6 in each of 100 fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, at N = 15 and Q code 2, on the drawn core. The row q_mismatch_cold of `crossings/calmbandpass.toml` asks the same at four cold crossings (tt at 1.62 and 1.98 V, ss at 1.98 V and ff at 1.62 V, all at 0 C), and `make crossings` runs it, together with a second draw of 300 samples (seed 2) at the three sign-off corners and the four cold crossings. The first draw holds at every corner, and the second does not. After three attempts against 100 samples a corner (5, 6 and 7 below) the specification's "every mismatch seed" is out of reach within its other rows, and the row is listed in `signoff/pending` as unmet. Until 2026-12-25 the row ran 20 samples at tt alone, and the attempts of the first section were made against that row. Each figure comes from `signoff sim signoff/calmbandpass.toml ac` (or `crossings/calmbandpass.toml`) with the samples given, on the date given.
+The row asks for Q between 1.6 and 2.6 in each of 100 fixed-seed mismatch samples at each of tt, ss_cold and ff_hot, at N = 15 and Q code 2, on the drawn core. The row q_mismatch_cold of `crossings/calmbandpass.toml` asks the same at four cold crossings (tt at 1.62 and 1.98 V, ss at 1.98 V and ff at 1.62 V, all at 0 C), and `make crossings` runs it, together with a second draw of 300 samples (seed 2) at the three sign-off corners and the four cold crossings. The first draw holds at every corner, and the second does not. After three attempts (5 and 6 against the first draw, 7 against the second) the specification's "every mismatch seed" is out of reach within its other rows, and the row is listed in `signoff/pending` as unmet. Until 2026-12-25 the row ran 20 samples at tt alone, and the attempts of the first section were made against that row. Each figure comes from `signoff sim signoff/calmbandpass.toml ac` (or `crossings/calmbandpass.toml`) with the samples given, on the date given.
 
 ## Against 20 samples at tt (2026-12-24)
 
