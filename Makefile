@@ -98,34 +98,30 @@ build/crossings/out/%.txt: layout
 	@mv $@.part $@
 	@cat $@
 
-# Q over 100 mismatch samples at each cold crossing, on the drawn core
-build/crossings/out/q_mismatch_cold.txt: layout
+# run the ac testbench with mismatch samples at each of some corners on the drawn core, and
+# collect one row's verdict a corner: corners, run name, sample options, row
+define q_mismatch_run
 	@mkdir -p build/crossings/out
 	@rm -f $@.part
-	@for corner in $(COLD_CROSSINGS); do \
-	  log=build/crossings/$$corner.q_mismatch.txt; \
-	  echo "== q_mismatch_cold at $$corner"; \
-	  signoff sim crossings/calmbandpass.toml ac --corner $$corner --samples 100 --out build/crossings/$$corner.q_mismatch \
+	@for corner in $(1); do \
+	  log=build/crossings/$$corner.$(2).txt; \
+	  echo "== $(4), $(3), at $$corner"; \
+	  signoff sim crossings/calmbandpass.toml ac --corner $$corner $(3) --out build/crossings/$$corner.$(2) \
 	    > $$log 2>&1; \
-	  grep -E "^row q_mismatch_cold, (met|missed)" $$log >> $@.part || { cat $$log; echo "no q_mismatch_cold figure at $$corner"; exit 1; }; \
+	  grep -E "^row $(4), (met|missed)" $$log >> $@.part || { cat $$log; echo "no $(4) figure at $$corner"; exit 1; }; \
 	done
 	@mv $@.part $@
 	@cat $@
+endef
+
+# Q over 100 mismatch samples at each cold crossing
+build/crossings/out/q_mismatch_cold.txt: layout
+	$(call q_mismatch_run,$(COLD_CROSSINGS),q_mismatch,--samples 100,q_mismatch_cold)
 
 # Q over a second draw of 300 mismatch samples (seed 2) at the sign-off corners and the
-# cold crossings, on the drawn core
+# cold crossings
 build/crossings/out/q_mismatch_seed2.txt: layout
-	@mkdir -p build/crossings/out
-	@rm -f $@.part
-	@for corner in $(SEED2_CORNERS); do \
-	  log=build/crossings/$$corner.q_mismatch_seed2.txt; \
-	  echo "== q_mismatch, seed 2, at $$corner"; \
-	  signoff sim crossings/calmbandpass.toml ac --corner $$corner --samples 300 --seed 2 \
-	    --out build/crossings/$$corner.q_mismatch_seed2 > $$log 2>&1; \
-	  grep -E "^row q_mismatch, (met|missed)" $$log >> $@.part || { cat $$log; echo "no q_mismatch figure at $$corner"; exit 1; }; \
-	done
-	@mv $@.part $@
-	@cat $@
+	$(call q_mismatch_run,$(SEED2_CORNERS),q_mismatch_seed2,--samples 300 --seed 2,q_mismatch)
 
 # run the model at every code and corner, and check it against the transistors at six codes
 table: layout
